@@ -1,0 +1,38 @@
+* richold_hold
+.subckt richold_hold A X OUT PH1E VDD VSS
+
+* HOLD CAPACITOR
+* 16 units of 11.2 um square make 3.03 pF, which with the 2.17 fF trim
+* unit at VREF = 0.55 V gives a 0.394 mV step; X is the top plate
+XCH0  X A cap_cmim w=11.2u l=11.2u
+XCH1  X A cap_cmim w=11.2u l=11.2u
+XCH2  X A cap_cmim w=11.2u l=11.2u
+XCH3  X A cap_cmim w=11.2u l=11.2u
+XCH4  X A cap_cmim w=11.2u l=11.2u
+XCH5  X A cap_cmim w=11.2u l=11.2u
+XCH6  X A cap_cmim w=11.2u l=11.2u
+XCH7  X A cap_cmim w=11.2u l=11.2u
+XCH8  X A cap_cmim w=11.2u l=11.2u
+XCH9  X A cap_cmim w=11.2u l=11.2u
+XCH10 X A cap_cmim w=11.2u l=11.2u
+XCH11 X A cap_cmim w=11.2u l=11.2u
+XCH12 X A cap_cmim w=11.2u l=11.2u
+XCH13 X A cap_cmim w=11.2u l=11.2u
+XCH14 X A cap_cmim w=11.2u l=11.2u
+XCH15 X A cap_cmim w=11.2u l=11.2u
+
+* BOTTOM-PLATE SWITCH S_AZ
+* X always sits at VREF plus offset, so an NMOS with 0.6 V of gate drive
+* at 1.14 V is enough and its charge injection is the same for every
+* channel; the trim array takes it out
+XMAZ OUT PH1E X VSS sg13_lv_nmos w=1u l=0.13u
+
+* half-size dummy on X, turned on as S_az opens, cancels about half of
+* the channel charge
+XMDN X PH1E_B X VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* PH1E INVERTER
+XMIN PH1E_B PH1E VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMIP PH1E_B PH1E VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+.ends richold_hold
