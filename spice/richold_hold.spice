@@ -22,14 +22,14 @@ XCH14 X A cap_cmim w=11.2u l=11.2u
 XCH15 X A cap_cmim w=11.2u l=11.2u
 
 * BOTTOM-PLATE SWITCH S_AZ
-* X always sits at VREF plus offset, so an NMOS with 0.6 V of gate drive
-* at 1.14 V is enough and its charge injection is the same for every
-* channel; the trim array takes it out
-XMAZ OUT PH1E X VSS sg13_lv_nmos w=1u l=0.13u
+* X always sits at VREF plus offset, so an NMOS serves; 4 um keeps it near
+* 9 kOhm at ss and 0 C, inside the track loop. Its charge injection is the
+* same for every channel, and the trim array takes it out.
+XMAZ OUT PH1E X VSS sg13_lv_nmos w=4u l=0.13u
 
 * half-size dummy on X, turned on as S_az opens, cancels about half of
 * the channel charge
-XMDN X PH1E_B X VSS sg13_lv_nmos w=0.5u l=0.13u
+XMDN X PH1E_B X VSS sg13_lv_nmos w=2u l=0.13u
 
 * PH1E INVERTER
 XMIN PH1E_B PH1E VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -34,7 +34,7 @@ XM2B2P PH2 P2B VDD VDD sg13_lv_pmos w=4u l=0.13u
 * long-L pair gives the 2 ns gap before PH1E may rise
 XMG1N G1 PH2 VSS VSS sg13_lv_nmos w=0.15u l=1u
 XMG1P G1 PH2 VDD VDD sg13_lv_pmos w=0.15u l=1u
-XCG1 G1 VSS cap_cmim w=3u l=3u
+XCG1 G1 VSS cap_cmim w=3.6u l=3.6u
 XMG2N PH2D G1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMG2P PH2D G1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
@@ -53,14 +53,14 @@ XME2P PH1E P1B VDD VDD sg13_lv_pmos w=2u l=0.13u
 * long-L first stage opens the channel switches at least 1 ns after S_az
 XMH1N H1 PH1E VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XMH1P H1 PH1E VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XCH1 H1 VSS cap_cmim w=2.5u l=2.5u
+XCH1 H1 VSS cap_cmim w=3.5u l=3.5u
 XMH2N PH1 H1 VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMH2P PH1 H1 VDD VDD sg13_lv_pmos w=4u l=0.13u
 
 * PH1 DELAYED
 XMK1N K1 PH1 VSS VSS sg13_lv_nmos w=0.15u l=1u
 XMK1P K1 PH1 VDD VDD sg13_lv_pmos w=0.15u l=1u
-XCK1 K1 VSS cap_cmim w=3u l=3u
+XCK1 K1 VSS cap_cmim w=3.6u l=3.6u
 XMK2N PH1D K1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMK2P PH1D K1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 

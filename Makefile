@@ -1,0 +1,58 @@
+# richold build and benches
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/richold.toml
+BENCHES := frame residual pedestal thd noise stability comparator trim chan phase
+COSIM := build/rtl/richold_ctrl_cosim.vvp
+LOGIC_TB := build/rtl/richold_ctrl_tb.vvp
+RTL := rtl/richold_ctrl.sv
+
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+.PHONY: all rtl tools logic-bench test pytest signoff $(BENCHES)
+
+all: rtl
+
+# TOOLS
+tools:
+	@for tool in ngspice iverilog vvp signoff $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@test -f $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib || \
+	  { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2 (set PDK_ROOT)" >&2; exit 1; }
+	@test -f /usr/local/lib/ngspice/ivlng.so || test -f /usr/lib/ngspice/ivlng.so || \
+	  { echo "missing ngspice d_cosim library ivlng.so" >&2; exit 1; }
+
+# LOGIC
+rtl: $(COSIM)
+
+$(COSIM): sim/richold_ctrl_cosim.sv $(RTL) | tools
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ sim/richold_ctrl_cosim.sv $(RTL)
+
+$(LOGIC_TB): tb/richold_ctrl_tb.sv $(RTL) | tools
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ tb/richold_ctrl_tb.sv $(RTL)
+
+logic-bench: $(LOGIC_TB)
+	vvp -n $(LOGIC_TB)
+
+# BENCHES AT ONE CORNER
+$(BENCHES): rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# TESTS
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: pytest signoff

@@ -1,0 +1,91 @@
+"""Reading ngspice wrdata tables and sampling them at clock edges."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    """A simulator output that cannot be measured."""
+
+
+def load_table(path, columns):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: simulator output is missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if not header or header[0] != "time":
+        raise MeasurementError(f"{path}: no header starting with 'time'")
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: holds a value that is not finite")
+    names = [name.lower() for name in header]
+    table = {"time": data[:, 0]}
+    if np.any(np.diff(table["time"]) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    for column in columns:
+        if column.lower() not in names:
+            raise MeasurementError(f"{path}: column {column} is missing")
+        table[column] = data[:, names.index(column.lower())]
+    return table
+
+
+def crossings(time, signal, threshold, rising=True):
+    """Times at which signal crosses threshold, linearly interpolated."""
+    above = signal > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = signal[index], signal[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time, signal, when):
+    """Signal interpolated at the given times."""
+    when = np.atleast_1d(when)
+    if np.any(when < time[0]) or np.any(when > time[-1]):
+        raise MeasurementError("sample time outside the simulated interval")
+    return np.interp(when, time, signal)
+
+
+def bits_at(time, bits, when, threshold):
+    """Unsigned integer from logic-level waveforms, most significant first."""
+    code = np.zeros(len(np.atleast_1d(when)), dtype=int)
+    for signal in bits:
+        code = 2 * code + (value_at(time, signal, when) > threshold).astype(int)
+    return code
+
+
+def report(figures):
+    """Print figures as sign-off reads them."""
+    for name, value in figures.items():
+        if value is None or not math.isfinite(value):
+            raise MeasurementError(f"figure {name} has no finite value")
+        print(f"{name} = {value:.6g}")
+
+
+def run(main):
+    """Run a measurement's main, failing with a clear message."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)
