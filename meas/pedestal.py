@@ -1,0 +1,46 @@
+"""Pedestal figures: worst held error after calibration, calibration time."""
+
+import argparse
+import os
+
+import numpy as np
+
+from meas.held import COLUMNS, held_samples
+from meas.sampling import MeasurementError, bits_at, crossings, load_table, report, run
+
+TRIM_BITS = [f"v(trim{bit})" for bit in range(5, -1, -1)]
+
+
+def pedestal_figures(table, expected):
+    edges, channel, out, vin = held_samples(table)
+    if len(edges) < expected:
+        raise MeasurementError(f"{len(edges)} valid samples, the bench needs {expected}")
+    time, clk = table["time"], table["v(clk)"]
+    threshold = clk.min() + (clk.max() - clk.min()) / 2
+    release = crossings(time, table["v(rst_n)"], threshold, rising=True)
+    done = crossings(time, table["v(cal_done)"], threshold, rising=True)
+    if len(release) != 1:
+        raise MeasurementError(f"RST_N rises {len(release)} times, the bench releases it once")
+    if len(done) == 0:
+        raise MeasurementError("CAL_DONE never rises")
+    rises = crossings(time, clk, threshold, rising=True)
+    clocks = np.count_nonzero((rises > release[0]) & (rises < done[0]))
+    code = bits_at(time, [table[name] for name in TRIM_BITS], [edges[-1]], threshold)[0]
+    return {
+        "worst_mv": 1e3 * np.abs(out - vin).max(),
+        "mean_mv": 1e3 * (out - vin).mean(),
+        "cal_clocks": float(clocks),
+        "trim_code": float(code),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pedestal.txt"))
+    parser.add_argument("--expect", type=int, required=True, help="valid samples the bench must give")
+    args = parser.parse_args()
+    report(pedestal_figures(load_table(args.data, COLUMNS + ["v(rst_n)"] + TRIM_BITS), args.expect))
+
+
+if __name__ == "__main__":
+    run(main)
