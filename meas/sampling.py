@@ -35,10 +35,13 @@ def load_table(path, columns):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: holds a value that is not finite")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    # points closer than the printed precision repeat a time; keep the last
+    data = data[np.append(step > 0, True)]
     names = [name.lower() for name in header]
     table = {"time": data[:, 0]}
-    if np.any(np.diff(table["time"]) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
     for column in columns:
         if column.lower() not in names:
             raise MeasurementError(f"{path}: column {column} is missing")

@@ -49,3 +49,17 @@ def test_report_refuses_nan(capsys):
         report({"x_mv": float("nan")})
     report({"x_mv": 1.5})
     assert capsys.readouterr().out == "x_mv = 1.5\n"
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("time v(out)\n0 0.1\n2e-9 0.2\n1e-9 0.3\n")
+    with pytest.raises(MeasurementError, match="backwards"):
+        load_table(str(path), ["v(out)"])
+
+
+def test_repeated_time_keeps_the_later_point(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("time v(out)\n0 0.1\n1e-9 0.2\n1e-9 0.3\n2e-9 0.4\n")
+    table = load_table(str(path), ["v(out)"])
+    assert list(table["v(out)"]) == [0.1, 0.3, 0.4]

@@ -1,0 +1,48 @@
+# Design failures
+
+Each note gives what failed, the cause and the fix, in the order met.
+
+## Channel switch (richold_chan)
+
+- The switch never turned on, GATE stayed at 25 mV and the bottom plate rose to 0.8 V.
+  Cause: the PASS pull-up PMOS (0.3/0.13 um) out-fought the SEL and PH start-up chain, whose current then charged the released bottom plate.
+  Fix: pull-up cut to 0.15/0.6 um and the chain widened to 0.6 um.
+- The boost capacitor held 6.7 mV above VDD after SEL fell.
+  Cause: the SEL device of the start-up chain sat next to the bottom plate and left its channel charge there.
+  Fix: the PH device moved next to the bottom plate (PH is already low when SEL falls), and the reset devices went to minimum width.
+- Bus settling error of 11.6 uV at ff_hot.
+  Cause: about 2 nA of subthreshold leakage from GATE and the boost node through the clamp and the precharge PMOS, drawn through the 5 kOhm source.
+  Fix: clamp at 0.3 um and minimum L (a longer L leaks more at ff and 85 C in this kit), precharge PMOS at L = 0.5 um, bottom reset at 0.15 um. The error is now 5.5 uV.
+- Ron of 961 Ohm at ss_cold once 5 fF of wiring was put on three inner nodes.
+  Cause: body effect at 0.8 V leaves little overdrive, so Ron depends steeply on the boost ratio.
+  Fix: boost capacitor raised from 98 to 183 fF, giving 688 Ohm with the same wiring.
+
+## OTA (richold_ota) and hold switch (richold_hold)
+
+- Open-loop gain of 52 to 58 dB in the first cuts.
+  Cause: PMOS sources and NMOS mirror at the edge of saturation, and an NMOS intrinsic gain of only 20 to 40 at any L.
+  Fix: input cascodes, long-L devices in weak inversion, and bias voltages from replica devices.
+- Branch currents about 17% high.
+  Cause: the NBIAS mirror units of the bias legs sit at 0.6 to 0.7 V of drain voltage against 0.27 V in the tail, with an NMOS Early voltage of 1 to 2 V.
+  Fix: mirror ratios set from simulation.
+- Input pair in triode at ff_hot.
+  Cause: the two-diode stack for the cascode gates followed 2 Vth, not the tail.
+  Fix: one diode standing on the tail node.
+- Input-side mirror cascode in triode at ff_hot.
+  Cause: the mirror gate is only 0.25 V at 85 C.
+  Fix: that cascode removed. The 1 mV of offset that this leaves is removed by the autozero.
+- The mirror drain moved from 0.15 to 0.25 V across corners and cost gain at OUT = 0.3 V.
+  Cause: the cascode gate came from a strongly inverted diode.
+  Fix: a triode device under a cascode replica, which holds 0.155 to 0.163 V.
+- Track-loop phase margin of 34 degrees at ss_cold.
+  Cause: S_az (1/0.13 um) has 35 kOhm at ss and 0 C with only 0.59 V of gate drive, and that resistance against Ch sits inside the track loop.
+  Fix: S_az widened to 4 um and its dummy to 2 um.
+
+## Control logic and co-simulation
+
+- The whole-circuit simulation stopped advancing as soon as the logic left reset.
+  Cause: ngspice's d_cosim on Icarus hangs when a Verilog output port is wider than 32 bits, and the first shell had one 47-bit output.
+  Fix: the shell's outputs are split over two ports of 24 and 23 bits. A 32-bit port ran and a 33-bit one hung (tested on a one-register design).
+- The logic testbench counted unknown outputs that were not there.
+  Cause: `$isunknown` on a concatenation misreports in this Icarus build.
+  Fix: the check uses the reduction `^{...} === 1'bx` instead.
