@@ -55,4 +55,9 @@ XWPE PH1E 0 cap_cmim w=2.5u l=2.5u
 VSARC SARC 0 PULSE(0 {vdd} 11n 2n 2n {slot/2-14n} {slot})
 XSAR OUT SARC VDD VDD 0 sar_load
 
+* SOLVER
+* The header's reltol of 1e-4 stops the run with a timestep too small at
+* VREF, just after a clock edge, at ss_cold and ff_hot. These tolerances
+* carry every corner through for about 1.5 times the CPU time.
+.options reltol=1e-5 vntol=1e-7
 .tran 1n 103925n 0 10n

@@ -1,6 +1,7 @@
 """Trim figures: the held output of the core at each of the 64 trim codes."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -18,7 +19,7 @@ CODES = 64
 NEUTRAL = 32
 
 # ngspice in batch mode can exit 0 after an aborted analysis
-FATAL = ["error", "aborted", "timestep too small", "singular matrix"]
+FATAL = re.compile(r"^\s*error\b|error:|aborted|timestep too small|singular matrix", re.IGNORECASE)
 
 DECK = """richold trim: held output at each trim code
 .include {header}
@@ -29,7 +30,8 @@ DECK = """richold trim: held output at each trim code
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* eight digits keep time to 1 ps past 100 us
+option numdgt=8
 save {columns}
 run
 wrdata {table} {columns}
@@ -101,7 +103,7 @@ def simulate(deck):
         raise MeasurementError(f"ngspice exited with status {result.returncode}, see {log}")
     with open(log, errors="replace") as handle:
         for number, line in enumerate(handle, start=1):
-            if any(word in line.lower() for word in FATAL):
+            if FATAL.search(line):
                 raise MeasurementError(f"{log}:{number}: {line.strip()}")
 
 

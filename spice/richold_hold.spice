@@ -2,24 +2,24 @@
 .subckt richold_hold A X OUT PH1E VDD VSS
 
 * HOLD CAPACITOR
-* 16 units of 11.2 um square make 3.03 pF, which with the 2.17 fF trim
-* unit at VREF = 0.55 V gives a 0.394 mV step; X is the top plate
-XCH0  X A cap_cmim w=11.2u l=11.2u
-XCH1  X A cap_cmim w=11.2u l=11.2u
-XCH2  X A cap_cmim w=11.2u l=11.2u
-XCH3  X A cap_cmim w=11.2u l=11.2u
-XCH4  X A cap_cmim w=11.2u l=11.2u
-XCH5  X A cap_cmim w=11.2u l=11.2u
-XCH6  X A cap_cmim w=11.2u l=11.2u
-XCH7  X A cap_cmim w=11.2u l=11.2u
-XCH8  X A cap_cmim w=11.2u l=11.2u
-XCH9  X A cap_cmim w=11.2u l=11.2u
-XCH10 X A cap_cmim w=11.2u l=11.2u
-XCH11 X A cap_cmim w=11.2u l=11.2u
-XCH12 X A cap_cmim w=11.2u l=11.2u
-XCH13 X A cap_cmim w=11.2u l=11.2u
-XCH14 X A cap_cmim w=11.2u l=11.2u
-XCH15 X A cap_cmim w=11.2u l=11.2u
+* 16 units of 11.17 um square make 3.02 pF with their edges, which with the
+* 2.17 fF trim unit at VREF = 0.55 V gives a 0.394 mV step; X is the top plate
+XCH0  X A cap_cmim w=11.17u l=11.17u
+XCH1  X A cap_cmim w=11.17u l=11.17u
+XCH2  X A cap_cmim w=11.17u l=11.17u
+XCH3  X A cap_cmim w=11.17u l=11.17u
+XCH4  X A cap_cmim w=11.17u l=11.17u
+XCH5  X A cap_cmim w=11.17u l=11.17u
+XCH6  X A cap_cmim w=11.17u l=11.17u
+XCH7  X A cap_cmim w=11.17u l=11.17u
+XCH8  X A cap_cmim w=11.17u l=11.17u
+XCH9  X A cap_cmim w=11.17u l=11.17u
+XCH10 X A cap_cmim w=11.17u l=11.17u
+XCH11 X A cap_cmim w=11.17u l=11.17u
+XCH12 X A cap_cmim w=11.17u l=11.17u
+XCH13 X A cap_cmim w=11.17u l=11.17u
+XCH14 X A cap_cmim w=11.17u l=11.17u
+XCH15 X A cap_cmim w=11.17u l=11.17u
 
 * BOTTOM-PLATE SWITCH S_AZ
 * X always sits at VREF plus offset, so an NMOS serves; 4 um keeps it near
