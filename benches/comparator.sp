@@ -20,8 +20,8 @@ XBIAS ibias nbias vdd 0 richold_bias
 .csparam supply=vdd
 
 * STAIRCASE
-* one level a slot for nlevel slots with SWAP low, then nlevel with SWAP
-* high; each level ramps in at mid-slot, where the held value would move
+* one level a slot, nlevel slots with SWAP low and then nlevel with SWAP
+* high. Each level ramps in at mid-slot, where the held value would move.
 .func level(j) {j < nlevel ? startlo + steplo*j : starthi + stephi*(j - nlevel)}
 .func phase(t) {(t - tfirst + tslot/2)/tslot}
 BSTAIR stair 0 V = 0.55 + level(max(floor(phase(time)) - 1, 0)) + (level(max(floor(phase(time)), 0)) - level(max(floor(phase(time)) - 1, 0))) * min(max((phase(time) - floor(phase(time)))*tslot/tramp, 0), 1)
@@ -47,9 +47,9 @@ RSWAP swap_source swap 1k
 XCOMP inp inn swap en strobe nbias comp vdd 0 richold_comp
 XCLOAD comp 0 cap_cmim w=2.55u l=2.55u
 
-* abstol is raised to 0.1 nA because PSP otherwise fails to converge at
-* some strobe edges in a few mismatch samples (timestep too small)
-.options method=gear reltol=1e-4 abstol=1e-10
+* first-order gear because PSP stops with timestep too small at a strobe
+* edge in a few mismatch samples with the default second order
+.options method=gear maxord=1 reltol=1e-4
 
 .control
 set num_threads=1
@@ -64,10 +64,12 @@ let decision = vector(count)*0
 let kick = 0
 let failed = 0
 
-* COARSE PASS, THEN A FINE PASS ACROSS THE BRACKET IT FOUND
+* COARSE AND FINE PASS
+* the fine pass spans 1.5 coarse steps around each crossing that the
+* coarse pass found, and keeps the mismatch sample across the reset
 let pass = 0
 while pass lt 2
-  tran 50n $&tstop 0 10n
+  tran 50n $&tstop
 
   * DECISIONS
   * inputs are read 1 ns before STROBE rises, COMP 770 ns after it

@@ -53,13 +53,15 @@ XMLDP PRE_OUTP PRE_OUTP VDD VDD sg13_lv_pmos w=2u l=4u
 XMLXP PRE_OUTP PRE_OUTN VDD VDD sg13_lv_pmos w=1u l=4u
 
 * STRONGARM
+* input pair of 4 um2 and latch of L = 0.4 um, so that behind the
+* preamplifier gain of about 6 the StrongARM adds little offset
 XMSAT SA_TAIL STROBE VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMSAIP SA_DN PRE_OUTP SA_TAIL VSS sg13_lv_nmos w=4u l=0.5u
-XMSAIN SA_DP PRE_OUTN SA_TAIL VSS sg13_lv_nmos w=4u l=0.5u
-XMSANN SA_OUTN SA_OUTP SA_DN VSS sg13_lv_nmos w=1u l=0.2u
-XMSANP SA_OUTP SA_OUTN SA_DP VSS sg13_lv_nmos w=1u l=0.2u
-XMSAPN SA_OUTN SA_OUTP VDD VDD sg13_lv_pmos w=1u l=0.2u
-XMSAPP SA_OUTP SA_OUTN VDD VDD sg13_lv_pmos w=1u l=0.2u
+XMSAIP SA_DN PRE_OUTP SA_TAIL VSS sg13_lv_nmos w=4u l=1u
+XMSAIN SA_DP PRE_OUTN SA_TAIL VSS sg13_lv_nmos w=4u l=1u
+XMSANN SA_OUTN SA_OUTP SA_DN VSS sg13_lv_nmos w=1u l=0.4u
+XMSANP SA_OUTP SA_OUTN SA_DP VSS sg13_lv_nmos w=1u l=0.4u
+XMSAPN SA_OUTN SA_OUTP VDD VDD sg13_lv_pmos w=1u l=0.4u
+XMSAPP SA_OUTP SA_OUTN VDD VDD sg13_lv_pmos w=1u l=0.4u
 
 * STRONGARM RESET
 XMSRON SA_OUTN STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -85,5 +87,19 @@ XMLBN_A COMP_B SET VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMLBN_B COMP_B COMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMLBP_A COMP_B SET LATCH_XB VDD sg13_lv_pmos w=1u l=0.13u
 XMLBP_B LATCH_XB COMP VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* WIRE LOADS
+* about 2 fF on every fast StrongARM and latch node, estimated before
+* layout
+XWON SA_OUTN VSS cap_cmim w=1.14u l=1.14u
+XWOP SA_OUTP VSS cap_cmim w=1.14u l=1.14u
+XWDN SA_DN VSS cap_cmim w=1.14u l=1.14u
+XWDP SA_DP VSS cap_cmim w=1.14u l=1.14u
+XWT SA_TAIL VSS cap_cmim w=1.14u l=1.14u
+XWS SET VSS cap_cmim w=1.14u l=1.14u
+XWR RESET VSS cap_cmim w=1.14u l=1.14u
+XWQB COMP_B VSS cap_cmim w=1.14u l=1.14u
+XWXA LATCH_XA VSS cap_cmim w=1.14u l=1.14u
+XWXB LATCH_XB VSS cap_cmim w=1.14u l=1.14u
 
 .ends richold_comp

@@ -46,3 +46,30 @@ Each note gives what failed, the cause and the fix, in the order met.
 - The logic testbench counted unknown outputs that were not there.
   Cause: `$isunknown` on a concatenation misreports in this Icarus build.
   Fix: the check uses the reduction `^{...} === 1'bx` instead.
+
+## Comparator (richold_comp)
+
+- Hysteresis of 0.56 mV between a rising and a falling staircase.
+  Cause: a NAND latch on the StrongARM outputs loaded them differently depending on its state.
+  Fix: equal inverters on both outputs, then a NOR latch. No hysteresis was visible at 0.375 mV steps.
+- "Timestep too small" at a STROBE edge in 1 to 3 of every 30 mismatch samples.
+  Cause: PSP fails to converge at the STROBE edges with second-order gear. Raising abstol, adding rshunt or vntol, a shorter maximum step, a PWL STROBE, wire loads, or a resistor in place of the bias filter MOS each left at least one sample failing.
+  Fix: the comparator bench runs with `maxord=1`, at about 2.5 times the time points. All 30 samples then ran.
+
+## Trim bench
+
+- The core stopped with "timestep too small" near VREF at ss_cold and ff_hot, just after clock edges as the reference channel opened.
+  Cause: transient convergence at reltol = 1e-4. A smaller abstol got ff_hot through but not ss_cold, and rshunt or gmin made it stall earlier.
+  Fix: the trim bench runs at reltol = 1e-5 and vntol = 1e-7, about 1.5 times the CPU time.
+- The range at ss_cold was 12.08 mV, 0.6% above its limit.
+  Cause: the edge term of cap_cmim made Ch 3.039 pF, so the step was 0.3925 mV at tt rather than 0.394 mV.
+  Fix: the Ch units went from 11.2 to 11.17 um.
+
+## Benches and measurements
+
+- A pedestal run failed in its measurement with "time does not increase".
+  Cause: wrdata printed time with 7 digits, which rounds to 10 ps past 100 us, shorter than the steps at clock edges.
+  Fix: 10 digits in the decks, and the reader keeps the last of any repeated time.
+- Stray `name = value` lines from `meas` were read as figures.
+  Cause: sign-off reads every such line of a bench's output.
+  Fix: `meas` output goes to a file and only figures are echoed.

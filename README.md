@@ -1,0 +1,64 @@
+# richold
+
+richold is a 16-to-1 bootstrapped sampling multiplexer and track-and-hold for the input of a 9-bit SAR ADC in a multichannel neural recording chip, on IHP SG13G2 at 1.2 V. It samples 16 channels at 40 kS/s each (640 kS/s in all) and drives the SAR's 2 pF DAC. A start-up calibration sets a 6-bit charge trim so that the held pedestal stays within 1 mV, about one LSB of the 0.5 V range. It replaces the transmission-gate multiplexer and buffer amplifier of the 128-channel recording IC of Chae et al. (ISSCC 2008, paper 7.6).
+
+```
+ VIN0..VIN15 --[richold_chan x16]--+                 S_fb (richold_chan, PH2)
+ VREF ---------[richold_chan, ref]-+ bus A --+-----------/ --------------+
+                                   |         | Ch 3.03 pF                |
+                                   |         X --+-- S_az (PH1E) --------+
+                     richold_trim -------------- |                       |
+                                           VREF -+-- + richold_ota OUT --+-- SAR DAC 2 pF
+                                                     -                   |
+                                            richold_comp (OUT vs VREF, swap)
+ CLK -- richold_phase -- PH1 PH1E PH2 STROBE     richold_ctrl -- SEL PRE TRIM SWAP
+```
+
+CLK high is track and CLK low is hold. In track the selected channel charges Ch from its input while S_az holds X at VREF plus the OTA's offset. PH1E opens S_az as CLK falls, which freezes the charge on X and sets the same sampling instant for every channel (bottom-plate sampling). In hold S_fb closes the loop around Ch (flip-around), so OUT returns the sampled input with the OTA offset cancelled, and the trim array adds (code - 32) steps of about 0.394 mV. The SAR samples OUT at the rising edge of CLK. Only the tracking channel and the next one switch (sequential turn-on), and the next channel precharges its boost capacitor while the current one tracks.
+
+## Results
+
+Every figure below is from the transistor-level schematic of every block, with the logic as RTL in Icarus through ngspice's d_cosim, run by `signoff sim signoff/richold.toml BENCH --corner tt` on commit RESULTS_COMMIT. The corners, the mismatch runs and the CI wall time are in the CI record at the end of this file.
+
+| figure | limit | value | corner | source |
+|---|---|---|---|---|
+| frame error, common offset removed | 1.0 mV max | 0.094 mV | tt | schematic |
+| pre-trim pedestal (neutral code 32) | reported | 0.19 mV | tt | schematic |
+| supply current, IBIAS included | 100 uA max | 44.5 uA | tt | schematic |
+| residual of the previous channel after 0.5 V | 0.5 mV max | 0.006 mV | tt | schematic |
+| pedestal after trim, worst of 48 samples | 1.0 mV max | 0.30 mV | tt | schematic |
+| calibration, clocks from reset release to CAL_DONE | 32 max | 19 | tt | schematic |
+| trim code found | | 32 | tt | schematic |
+| THD, 0.5 Vpp at 15 kHz, 128 held values | -60 dBc max | -85.1 dBc | tt | schematic |
+
+The pedestal bench at tt calibrated to code 32, with a pre-trim pedestal of 0.19 mV from the frame bench, so the search found the neutral code and the trimmed worst case of 0.30 mV is mostly the OTA's gain error (0.155 mV at 0.3 V, 0.30 mV at 0.8 V).
+
+## Use
+
+On a fresh machine of the project's kind, from the top of the repository:
+
+```
+make frame          # the whole circuit over one 16-channel frame at tt
+make test           # pytest, then signoff run on each configuration in signoff/
+```
+
+`make BENCH CORNER=ss_cold` runs any other bench at one corner (frame, residual, pedestal, thd, noise, stability, comparator, trim, chan, phase), and `make logic-bench` runs the logic testbench in Icarus. A missing tool, kit or d_cosim library stops `make` with a message that names it.
+
+The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off. `signoff run` ends with one verdict line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
+
+## Files
+
+| path | contents |
+|---|---|
+| spice/ | one subcircuit a file: richold_chan, richold_hold, richold_trim, richold_ota, richold_comp, richold_bias, richold_phase, and the top level richold_top |
+| rtl/richold_ctrl.sv | channel sequencer and trim search, synthesisable |
+| sim/richold_ctrl_cosim.sv | the shell that ngspice's d_cosim loads |
+| tb/richold_ctrl_tb.sv | self-checking logic testbench |
+| benches/ | ngspice decks, one a bench; whole.inc and sar_load.inc are the shared whole-circuit fixture and SAR load |
+| meas/ | measurements read by the benches' post scripts, tested under tests/ |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review table and failure notes |
+
+## Simulation cost
+
+A 4-slot whole-circuit run at tt (reset, logic idle, 516 MOS) took 28.3 s of analysis for 3130 time points, so a slot costs about 7 s and 780 time points (plain ngspice on the frame deck that signoff wrote, stopped after 4 slots, on the development machine). The frame bench (27.6 slots) took 3 min 57 s, the residual bench (38.6 slots) 5 min 52 s, the pedestal bench (68.6 slots) 10 min 45 s and the THD bench (139.6 slots) 23 min 26 s at tt, each as one `signoff sim` run on one thread while other simulations shared the machine.
