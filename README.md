@@ -16,6 +16,28 @@ richold is a 16-to-1 bootstrapped sampling multiplexer and track-and-hold for th
 
 CLK high is track and CLK low is hold. In track the selected channel charges Ch from its input while S_az holds X at VREF plus the OTA's offset. PH1E opens S_az as CLK falls, which freezes the charge on X and sets the same sampling instant for every channel (bottom-plate sampling). In hold S_fb closes the loop around Ch (flip-around), so OUT returns the sampled input with the OTA offset cancelled, and the trim array adds (code - 32) steps of about 0.394 mV. The SAR samples OUT at the rising edge of CLK. Only the tracking channel and the next one switch (sequential turn-on), and the next channel precharges its boost capacitor while the current one tracks.
 
+## Ports of richold_top
+
+| port | dir | description |
+|---|---|---|
+| VIN0..VIN15 | in | channel inputs, 0.3 to 0.8 V, each driven through 5 kOhm |
+| VREF | in | mid-scale reference, 0.55 V, from a 200 Ohm source |
+| IBIAS | in | bias current, 5 uA sunk into the IP, fed from VDD |
+| CLK | in | sample clock, 640 kHz, 50% duty, high is track |
+| RST_N | in | asynchronous reset, released through a two-stage synchroniser on PH2 |
+| CAL_EN | in | taken when reset is released; high runs the calibration, low keeps the neutral code 32 |
+| MODE | in | 0 scans all channels, 1 stays on channel CH; change it while CLK is high |
+| CH3..CH0 | in | channel for MODE = 1; change it while CLK is high |
+| OUT | out | held output, valid at the rising edge of CLK |
+| CHAN3..CHAN0 | out | channel held at that edge |
+| CAL_DONE | out | the trim code is final and the sample at the next rising edge of CLK is the first valid one, from a scanned channel |
+| TRIM5..TRIM0 | out | trim code in use |
+| VDD, VSS | supply | 1.14 to 1.26 V |
+
+The SAR must connect its DAC to OUT no earlier than 10 ns after CLK falls, when S_az is already open, and let go at the rising edge of CLK. While CAL_DONE is low it must keep the DAC disconnected, so that its switch does not move OUT while the comparator decides. Its DAC may hold any earlier sample when it connects. Every whole-circuit bench loads OUT this way (benches/sar_load.inc), and the phase bench holds PH1E's fall to within 10 ns of CLK falling at every corner.
+
+Any change of channel puts the new channel on PRE for one slot before it is selected, so a change of MODE or CH takes effect two slots later and CHAN names the channel actually held. The first sample after a change of MODE or CH can still come from the old channel.
+
 ## Results
 
 Every figure below is from the transistor-level schematic of every block, with the logic as RTL in Icarus through ngspice's d_cosim, run by `signoff sim signoff/richold.toml BENCH --corner tt` on commit RESULTS_COMMIT. The corners, the mismatch runs and the CI wall time are in the CI record at the end of this file.
