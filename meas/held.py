@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from meas.sampling import MeasurementError, bits_at, crossings, value_at
+from meas.sampling import MeasurementError, bits_at, crossings, logic_threshold, value_at
 
 CHAN_BITS = ["v(chan3)", "v(chan2)", "v(chan1)", "v(chan0)"]
 SOURCES = [f"v(src{k})" for k in range(16)]
@@ -16,10 +16,7 @@ def held_samples(table):
     at the sampling instant, the falling CLK edge before the hold.
     """
     time, clk = table["time"], table["v(clk)"]
-    swing = clk.max() - clk.min()
-    if swing < 0.5:
-        raise MeasurementError(f"CLK swings only {swing:.3g} V")
-    threshold = clk.min() + swing / 2
+    threshold = logic_threshold(table)
     rises = crossings(time, clk, threshold, rising=True)
     falls = crossings(time, clk, threshold, rising=False)
     done = value_at(time, table["v(cal_done)"], rises) > threshold if len(rises) else np.array([], bool)

@@ -6,7 +6,7 @@ import os
 import numpy as np
 
 from meas.held import COLUMNS, held_samples
-from meas.sampling import MeasurementError, bits_at, crossings, load_table, report, run
+from meas.sampling import MeasurementError, bits_at, crossings, load_table, logic_threshold, report, run
 
 TRIM_BITS = [f"v(trim{bit})" for bit in range(5, -1, -1)]
 
@@ -16,7 +16,7 @@ def pedestal_figures(table, expected):
     if len(edges) < expected:
         raise MeasurementError(f"{len(edges)} valid samples, the bench needs {expected}")
     time, clk = table["time"], table["v(clk)"]
-    threshold = clk.min() + (clk.max() - clk.min()) / 2
+    threshold = logic_threshold(table)
     release = crossings(time, table["v(rst_n)"], threshold, rising=True)
     done = crossings(time, table["v(cal_done)"], threshold, rising=True)
     if len(release) != 1:

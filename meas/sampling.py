@@ -61,6 +61,15 @@ def crossings(time, signal, threshold, rising=True):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
+def logic_threshold(table, clock="v(clk)"):
+    """Half the clock's swing, the threshold for every logic-level signal."""
+    clk = table[clock]
+    swing = clk.max() - clk.min()
+    if swing < 0.5:
+        raise MeasurementError(f"{clock} swings only {swing:.3g} V")
+    return clk.min() + swing / 2
+
+
 def value_at(time, signal, when):
     """Signal interpolated at the given times."""
     when = np.atleast_1d(when)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas.sampling import MeasurementError, bits_at, crossings, load_table, report, run, value_at
+from meas.sampling import MeasurementError, bits_at, crossings, load_table, logic_threshold, report, run, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "benches" / "trim_core.sp"
@@ -43,10 +43,7 @@ wrdata {table} {columns}
 def held_codes(table):
     """OUT and VREF at the last rising CLK edge that shows each code, by code."""
     time, clk = table["time"], table["v(clk)"]
-    swing = clk.max() - clk.min()
-    if swing < 0.5:
-        raise MeasurementError(f"CLK swings only {swing:.3g} V")
-    threshold = clk.min() + swing / 2
+    threshold = logic_threshold(table)
     edges = crossings(time, clk, threshold, rising=True)
     if len(edges) == 0:
         raise MeasurementError("CLK never rises")

@@ -30,17 +30,15 @@ def test_missing_column_fails(tmp_path):
         load_table(path, ["v(out)"])
 
 
-def test_garbled_line_fails(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ("time v(out)\n0 0.1\n1e-9 nonsense\n", "not a number"),
+    ("time v(out)\n0 0.1\n1e-9\n", "fields"),
+    ("time v(out)\n0 0.1\n2e-9 0.2\n1e-9 0.3\n", "backwards"),
+])
+def test_garbled_table_fails(tmp_path, text, message):
     path = tmp_path / "t.txt"
-    path.write_text("time v(out)\n0 0.1\n1e-9 nonsense\n")
-    with pytest.raises(MeasurementError, match="not a number"):
-        load_table(str(path), ["v(out)"])
-
-
-def test_short_line_fails(tmp_path):
-    path = tmp_path / "t.txt"
-    path.write_text("time v(out)\n0 0.1\n1e-9\n")
-    with pytest.raises(MeasurementError, match="fields"):
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
         load_table(str(path), ["v(out)"])
 
 
@@ -49,13 +47,6 @@ def test_report_refuses_nan(capsys):
         report({"x_mv": float("nan")})
     report({"x_mv": 1.5})
     assert capsys.readouterr().out == "x_mv = 1.5\n"
-
-
-def test_time_running_backwards_fails(tmp_path):
-    path = tmp_path / "t.txt"
-    path.write_text("time v(out)\n0 0.1\n2e-9 0.2\n1e-9 0.3\n")
-    with pytest.raises(MeasurementError, match="backwards"):
-        load_table(str(path), ["v(out)"])
 
 
 def test_repeated_time_keeps_the_later_point(tmp_path):

@@ -108,7 +108,7 @@ def test_flat_clock_fails(tmp_path):
     columns = sweep(staircase())
     columns["v(clk)"] = np.zeros_like(columns["time"])
     path = write_table(str(tmp_path / "trim.txt"), columns)
-    with pytest.raises(MeasurementError, match="CLK swings"):
+    with pytest.raises(MeasurementError, match="v\\(clk\\) swings only"):
         trim.held_codes(load_table(path, trim.COLUMNS))
 
 
