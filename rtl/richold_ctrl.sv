@@ -61,10 +61,12 @@ module richold_ctrl (
   logic       above;
   logic [5:0] decided;
   logic [6:0] code_sum;
+  logic [5:0] code_average;       // rounded half up
 
-  assign above    = comp ^ swap;
-  assign decided  = above ? (code & ~(6'd1 << bit_index)) : code;
-  assign code_sum = {1'b0, first_code} + {1'b0, decided} + 7'd1;
+  assign above        = comp ^ swap;
+  assign decided      = above ? (code & ~(6'd1 << bit_index)) : code;
+  assign code_sum     = {1'b0, first_code} + {1'b0, decided} + 7'd1;
+  assign code_average = code_sum[6:1];
 
   // NEXT STATE
   always_comb begin
@@ -113,7 +115,7 @@ module richold_ctrl (
           bit_index_next  = 3'd5;
           code_next       = FIRST_TRIAL;
         end else begin
-          code_next      = code_sum[6:1];
+          code_next      = code_average;
           swap_next      = 1'b0;
           cmp_en_next    = 1'b0;
           state_next     = RUN;
