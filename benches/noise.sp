@@ -8,18 +8,12 @@ richold held-output noise estimate
 * the OTA, S_fb and trim noise is read at OUT with the DAC connected. Both
 * are integrated from 100 kHz, because slower OTA noise is held on X in
 * track and cancels in hold. The bootstrapped switches are devices of the
-* size of the richold_chan main switch, with the gate held 0.88 vdd above
+* size of the richold_chan main switch, with the gate held 0.94 vdd above
 * the input.
 
-.param vboost={0.88*vdd}
+.param vboost={0.94*vdd}
 
-* SAR LOAD
-.subckt sar_load OUT VREF CONNECT CONNECTB VDD VSS
-XMN OUT CONNECT DAC VSS sg13_lv_nmos w=2u l=0.13u
-XMP OUT CONNECTB DAC VDD sg13_lv_pmos w=4u l=0.13u
-XMR DAC CONNECTB VREF VSS sg13_lv_nmos w=1u l=0.13u
-XCDAC DAC VSS cap_cmim w=36.4u l=36.4u
-.ends sar_load
+.include $ROOT/benches/sar_load_static.inc
 
 VDD vdd 0 {vdd}
 
@@ -41,7 +35,7 @@ VBOOST1 gate1 chin1 {vboost}
 XMCH1 chin1 gate1 a1 0 sg13_lv_nmos w=2u l=0.13u ng=2
 XMFB1 out1 0 a1 0 sg13_lv_nmos w=2u l=0.13u ng=2
 XCO1 out1 0 cap_cmim w=18.2u l=18.2u    ; OUT wiring and switches, 0.5 pF
-XDAC1 out1 vref1 0 vdd vdd 0 sar_load
+XDAC1 out1 vref1 0 vdd vdd 0 sar_load_static
 ECHARGE charge 0 x1 a1 1
 ESAMPLED sampled charge x1 0 0.13
 
@@ -66,7 +60,7 @@ XMCH2 chin2 0 a2 0 sg13_lv_nmos w=2u l=0.13u ng=2
 VBOOST2 gate2 out2 {vboost}
 XMFB2 out2 gate2 a2 0 sg13_lv_nmos w=2u l=0.13u ng=2
 XCO2 out2 0 cap_cmim w=18.2u l=18.2u
-XDAC2 out2 vref2 vdd 0 vdd 0 sar_load
+XDAC2 out2 vref2 vdd 0 vdd 0 sar_load_static
 
 .control
 set num_threads=1

@@ -2,13 +2,13 @@ richold OTA loop gain, track and hold
 
 * The channel switch and S_fb are bootstrapped, so their gates have no DC
 * state. Each is replaced here by a device of the same size as the main
-* switch of richold_chan, with its gate held 0.88 vdd above its input by a
+* switch of richold_chan, with its gate held 0.94 vdd above its input by a
 * floating source, which is the on state that the boost capacitor gives
-* (98 fF against about 12 fF on GATE). The loop is broken at the OTA
+* (183 fF against about 12 fF on GATE). The loop is broken at the OTA
 * inverting input and measured by the two injections of Tian's method.
 
 .param vinject=1 iinject=0
-.param vboost={0.88*vdd}
+.param vboost={0.94*vdd}
 
 * TRACK LOOP
 * The DAC is off OUT and reset to VREF, and the channel drives bus A.
@@ -30,7 +30,7 @@ VBOOST GATE CHIN {vboost}
 XMCH CHIN GATE A VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XMFB OUT VSS A VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XCO OUT VSS cap_cmim w=18.2u l=18.2u  ; OUT wiring and switches, 0.5 pF
-XDAC OUT VREF VSS VDD VDD VSS sar_load
+XDAC OUT VREF VSS VDD VDD VSS sar_load_static
 .ends track_loop
 
 * HOLD LOOP
@@ -60,14 +60,7 @@ XMFB OUT GATE A VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XCO OUT VSS cap_cmim w=18.2u l=18.2u  ; OUT wiring and switches, 0.5 pF
 .ends hold_loop
 
-* SAR LOAD
-* 2 pF DAC behind a transmission gate, reset to VREF while disconnected
-.subckt sar_load OUT VREF CONNECT CONNECTB VDD VSS
-XMN OUT CONNECT DAC VSS sg13_lv_nmos w=2u l=0.13u
-XMP OUT CONNECTB DAC VDD sg13_lv_pmos w=4u l=0.13u
-XMR DAC CONNECTB VREF VSS sg13_lv_nmos w=1u l=0.13u
-XCDAC DAC VSS cap_cmim w=36.4u l=36.4u
-.ends sar_load
+.include $ROOT/benches/sar_load_static.inc
 
 VDD vdd 0 {vdd}
 
@@ -85,10 +78,10 @@ XCMP2 out2 0 cap_cmim w=8.1u l=8.1u   ; comparator input estimate, 0.1 pF
 XHOLD_LIGHT_LOW out3 vref3 vdd 0 hold_loop vhold=0.3
 XHOLD_LIGHT_HIGH out4 vref4 vdd 0 hold_loop vhold=0.8
 XHOLD_HEAVY_LOW out5 vref5 vdd 0 hold_loop vhold=0.3
-XDAC5 out5 vref5 vdd 0 vdd 0 sar_load
+XDAC5 out5 vref5 vdd 0 vdd 0 sar_load_static
 XCMP5 out5 0 cap_cmim w=8.1u l=8.1u
 XHOLD_HEAVY_HIGH out6 vref6 vdd 0 hold_loop vhold=0.8
-XDAC6 out6 vref6 vdd 0 vdd 0 sar_load
+XDAC6 out6 vref6 vdd 0 vdd 0 sar_load_static
 XCMP6 out6 0 cap_cmim w=8.1u l=8.1u
 
 .control
