@@ -43,6 +43,9 @@ Each note gives what failed, the cause and the fix, in the order met.
 - The whole-circuit simulation stopped advancing as soon as the logic left reset.
   Cause: ngspice's d_cosim on Icarus hangs when a Verilog output port is wider than 32 bits, and the first shell had one 47-bit output.
   Fix: the shell's outputs are split over two ports of 24 and 23 bits. A 32-bit port ran and a 33-bit one hung (tested on a one-register design).
+- The whole-circuit transient stopped with "timestep too small ... cause unrecorded" 5 to 9 ns after a rising edge of CLK, around PH2's fall, in the residual, pedestal and THD benches at ss_cold and in pedestal mismatch samples at tt, while the same benches ran through at tt.
+  Cause: step control at reltol = 1e-4. Giving the logic's input bridges a threshold band did not help (the residual bench at ss_cold stopped at the same time).
+  Fix: every simulation runs at reltol = 1e-5 and vntol = 1e-7, which took the residual bench at ss_cold through in 1.8 times the CPU time.
 - The logic testbench counted unknown outputs that were not there.
   Cause: `$isunknown` on a concatenation misreports in this Icarus build.
   Fix: the check uses the reduction `^{...} === 1'bx` instead.
