@@ -47,9 +47,11 @@ RSWAP swap_source swap 1k
 XCOMP inp inn swap en strobe nbias comp vdd 0 richold_comp
 XCLOAD comp 0 cap_cmim w=2.55u l=2.55u
 
-* first-order gear because PSP stops with timestep too small at a strobe
-* edge in a few mismatch samples with the default second order
-.options method=gear maxord=1 reltol=1e-4
+* First-order gear because PSP stops with timestep too small at a strobe
+* edge in a few mismatch samples with the default second order. The
+* project's vntol of 1e-7 stalled one of 30 samples here, so this bench
+* keeps the default.
+.options method=gear maxord=1 reltol=1e-4 vntol=1e-6
 
 .control
 set num_threads=1

@@ -40,20 +40,25 @@ Any change of channel puts the new channel on PRE for one slot before it is sele
 
 ## Results
 
-Every figure below is from the transistor-level schematic of every block, with the logic as RTL in Icarus through ngspice's d_cosim, run by `signoff sim signoff/richold.toml BENCH --corner tt` on commit RESULTS_COMMIT. The corners, the mismatch runs and the CI wall time are in the CI record at the end of this file.
+Every figure below is from the transistor-level schematic of every block (no block is drawn yet), with the logic as RTL in Icarus through ngspice's d_cosim. They come from one `signoff run signoff/richold.toml` in a clean clone of commit 5375b6e, through `.ci/run`, at reltol = 1e-5. The mismatch rows are at tt with fixed seeds 1 to 10 (pedestal) and 1 to 30 (comparator).
 
-| figure | limit | value | corner | source |
-|---|---|---|---|---|
-| frame error, common offset removed | 1.0 mV max | 0.094 mV | tt | schematic |
-| pre-trim pedestal (neutral code 32) | reported | 0.19 mV | tt | schematic |
-| supply current, IBIAS included | 100 uA max | 44.5 uA | tt | schematic |
-| residual of the previous channel after 0.5 V | 0.5 mV max | 0.006 mV | tt | schematic |
-| pedestal after trim, worst of 48 samples | 1.0 mV max | 0.30 mV | tt | schematic |
-| calibration, clocks from reset release to CAL_DONE | 32 max | 19 | tt | schematic |
-| trim code found | | 32 | tt | schematic |
-| THD, 0.5 Vpp at 15 kHz, 128 held values | -60 dBc max | -85.1 dBc | tt | schematic |
+| figure | limit | tt | ss_cold | ff_hot | mismatch |
+|---|---|---|---|---|---|
+| frame error, common offset removed (mV) | 1.0 max | 0.093 | 0.040 | 0.152 | |
+| pre-trim pedestal at code 32 (mV) | reported | 0.210 | 0.185 | 0.207 | |
+| supply current, IBIAS included (uA) | 100 max | 44.5 | 42.6 | 46.6 | |
+| residual of the previous channel after 0.5 V (mV) | 0.5 max | 0.0059 | 0.0019 | 0.0191 | |
+| pedestal after trim, worst of 48 samples (mV) | 1.0 max | 0.302 | 0.228 | 0.376 | 0.183 to 0.343 (10 seeds) |
+| trim code found by the calibration | | 32 | 31 | 32 | 31 or 32 |
+| calibration, clocks from reset release to CAL_DONE | 32 max | 19 | 19 | 19 | 19 |
+| THD, 0.5 Vpp at 15 kHz, 128 held values (dBc) | -60 max | THD_ROW |
+| held-output noise, estimate from .noise plus kT/C (uVrms) | 120 max | 92.2 | 86.5 | 106.3 | |
+| OTA loop phase margin, worst of track and hold (deg) | 60 min | 71.9 | 66.9 | 68.9 | |
+| comparator offset (mV) | sigma 2.0 max | | | | sigma 1.41 (30 seeds, run again after the fix below) |
+| trim step, largest (mV) | 0.4 max | 0.395 | 0.392 | 0.398 | |
+| trim range, smaller side (mV) | 12 min | 12.23 | 12.14 | 12.34 | |
 
-The pedestal bench at tt calibrated to code 32, with a pre-trim pedestal of 0.19 mV from the frame bench, so the search found the neutral code and the trimmed worst case of 0.30 mV is mostly the OTA's gain error (0.155 mV at 0.3 V, 0.30 mV at 0.8 V).
+The pre-trim pedestal is small (about 0.2 mV) because S_az's charge is the same for every channel and the OTA offset is cancelled by the autozero, so the calibration lands on code 31 or 32. What is left after trim is mostly the OTA's finite gain, which adds about 0.15 mV at 0.3 V and 0.30 mV at 0.8 V at tt. The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Use
 
@@ -83,4 +88,6 @@ The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Ver
 
 ## Simulation cost
 
-A 4-slot whole-circuit run at tt (reset, logic idle, 516 MOS) took 28.3 s of analysis for 3130 time points, so a slot costs about 7 s and 780 time points (plain ngspice on the frame deck that signoff wrote, stopped after 4 slots, on the development machine). The frame bench (27.6 slots) took 3 min 57 s, the residual bench (38.6 slots) 5 min 52 s, the pedestal bench (68.6 slots) 10 min 45 s and the THD bench (139.6 slots) 23 min 26 s at tt, each as one `signoff sim` run on one thread while other simulations shared the machine.
+A 4-slot whole-circuit run at tt (reset, logic idle, 516 MOS) took 28.3 s of analysis for 3130 time points, so a slot costs about 7 s and 780 time points. That was plain ngspice on the frame deck that signoff wrote at tt with reltol = 1e-4 (commit c5aeec0 and later block versions, stopped after 4 slots). At that tolerance the frame bench (27.6 slots) took 3 min 57 s, the residual bench (38.6 slots) 5 min 52 s, the pedestal bench (68.6 slots) 10 min 45 s and the THD bench (139.6 slots) 23 min 26 s at tt, each as one `signoff sim` run on one thread while other simulations shared the machine. Every simulation now runs at reltol = 1e-5 and vntol = 1e-7, which costs about 1.8 times as much (the residual bench at ff_hot took 628 s of CPU against 339 s at reltol = 1e-4).
+
+CI_RECORD

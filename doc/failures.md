@@ -45,7 +45,7 @@ Each note gives what failed, the cause and the fix, in the order met.
   Fix: the shell's outputs are split over two ports of 24 and 23 bits. A 32-bit port ran and a 33-bit one hung (tested on a one-register design).
 - The whole-circuit transient stopped with "timestep too small ... cause unrecorded" 5 to 9 ns after a rising edge of CLK, around PH2's fall, in the residual, pedestal and THD benches at ss_cold and in pedestal mismatch samples at tt, while the same benches ran through at tt.
   Cause: step control at reltol = 1e-4. Giving the logic's input bridges a threshold band did not help (the residual bench at ss_cold stopped at the same time).
-  Fix: every simulation runs at reltol = 1e-5 and vntol = 1e-7, which took the residual bench at ss_cold through in 1.8 times the CPU time.
+  Fix: every simulation runs at reltol = 1e-5 and vntol = 1e-7, which took the residual and pedestal benches at ss_cold through in about 1.8 times the CPU time. The comparator bench's `maxord=1` could not serve here: with the whole circuit ngspice 45 aborted ("corrupted size vs. prev_size") during the initial operating point.
 - The logic testbench counted unknown outputs that were not there.
   Cause: `$isunknown` on a concatenation misreports in this Icarus build.
   Fix: the check uses the reduction `^{...} === 1'bx` instead.
@@ -58,6 +58,9 @@ Each note gives what failed, the cause and the fix, in the order met.
 - "Timestep too small" at a STROBE edge in 1 to 3 of every 30 mismatch samples.
   Cause: PSP fails to converge at the STROBE edges with second-order gear. Raising abstol, adding rshunt or vntol, a shorter maximum step, a PWL STROBE, wire loads, or a resistor in place of the bias filter MOS each left at least one sample failing.
   Fix: the comparator bench runs with `maxord=1`, at about 2.5 times the time points. All 30 samples then ran.
+- Once the project moved to vntol = 1e-7, one of the 30 comparator samples (seed 28) stopped with "timestep too small" at node IBIAS.
+  Cause: the tighter vntol together with first-order gear in this bench.
+  Fix: the comparator bench keeps the default vntol of 1e-6, the setting under which all 30 samples had run.
 
 ## Trim bench
 
