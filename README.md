@@ -51,14 +51,15 @@ Every figure below is from the transistor-level schematic of every block (no blo
 | pedestal after trim, worst of 48 samples (mV) | 1.0 max | 0.302 | 0.228 | 0.376 | 0.183 to 0.343 (10 seeds) |
 | trim code found by the calibration | | 32 | 31 | 32 | 31 or 32 |
 | calibration, clocks from reset release to CAL_DONE | 32 max | 19 | 19 | 19 | 19 |
-| THD, 0.5 Vpp at 15 kHz, 128 held values (dBc) | -60 max | THD_ROW |
+| THD, 0.5 Vpp at 15 kHz, 128 held values (dBc) | -60 max | -84.9 | -89.4 | -82.7 | |
 | held-output noise, estimate from .noise plus kT/C (uVrms) | 120 max | 92.2 | 86.5 | 106.3 | |
 | OTA loop phase margin, worst of track and hold (deg) | 60 min | 71.9 | 66.9 | 68.9 | |
-| comparator offset (mV) | sigma 2.0 max | | | | sigma 1.41 (30 seeds, run again after the fix below) |
+| comparator offset (mV) | sigma 2.0 max | | | | sigma 1.41 (30 seeds, see the CI record) |
 | trim step, largest (mV) | 0.4 max | 0.395 | 0.392 | 0.398 | |
 | trim range, smaller side (mV) | 12 min | 12.23 | 12.14 | 12.34 | |
+| logic bench failures, unknown outputs after reset (Icarus) | 0 max | 0, 0 | | | |
 
-The pre-trim pedestal is small (about 0.2 mV) because S_az's charge is the same for every channel and the OTA offset is cancelled by the autozero, so the calibration lands on code 31 or 32. What is left after trim is mostly the OTA's finite gain, which adds about 0.15 mV at 0.3 V and 0.30 mV at 0.8 V at tt. The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The pre-trim pedestal is small (about 0.2 mV) because S_az's charge is the same for every channel and the OTA offset is cancelled by the autozero, so the calibration lands on code 31 or 32. What is left after trim is mostly the OTA's finite gain, which adds about 0.15 mV at 0.3 V and 0.30 mV at 0.8 V (residual bench at tt, neutral code, reltol = 1e-4). The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Use
 
@@ -90,4 +91,21 @@ The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Ver
 
 A 4-slot whole-circuit run at tt (reset, logic idle, 516 MOS) took 28.3 s of analysis for 3130 time points, so a slot costs about 7 s and 780 time points. That was plain ngspice on the frame deck that signoff wrote at tt with reltol = 1e-4 (commit c5aeec0 and later block versions, stopped after 4 slots). At that tolerance the frame bench (27.6 slots) took 3 min 57 s, the residual bench (38.6 slots) 5 min 52 s, the pedestal bench (68.6 slots) 10 min 45 s and the THD bench (139.6 slots) 23 min 26 s at tt, each as one `signoff sim` run on one thread while other simulations shared the machine. Every simulation now runs at reltol = 1e-5 and vntol = 1e-7, which costs about 1.8 times as much (the residual bench at ff_hot took 628 s of CPU against 339 s at reltol = 1e-4).
 
-CI_RECORD
+## CI record
+
+`.ci/run` ran once in full, in a clean clone of commit 5375b6e with an empty HOME, and took 77 min of wall time (448 min of CPU) on an 8-core machine, against the 30 min that we aim at. pytest passed 50 tests. In `signoff run` the spec check took 70.7 min and the faults check 6.2 min, with signoff running eight simulations at once. The wall time of each run, with eight sharing the machine, was:
+
+| bench | runs | wall time of one run |
+|---|---|---|
+| frame | 3 corners | 8.6 to 9.0 min |
+| residual | 3 corners | 12.3 to 13.1 min |
+| pedestal | 3 corners and 10 seeds | 20.1 to 22.4 min |
+| thd | 3 corners | 34.9 to 36.2 min |
+| trim | 3 corners | 3.4 to 3.5 min |
+| comparator | 3 corners and 30 seeds | 0.9 to 1.0 min |
+| stability, noise, chan, phase | 3 corners each | under 1 min |
+| logic | once | under 1 s |
+
+Both planted faults were caught: the boost capacitor's bottom plate on VSS raised the frame error at tt to 259 mV (measured in an earlier run of the same patch), and the search decision that ignores SWAP failed 8 cases of the logic bench.
+
+That run ended in SIGNOFF FAIL on one item besides the pending ones: comparator sample 28 stopped with "timestep too small" at node IBIAS, because the project's vntol of 1e-7 had reached the comparator bench. The bench now keeps the default vntol, and `signoff sim signoff/richold.toml comparator --corner tt --samples 30` then ran all 30 samples (sigma 1.41 mV), and the three corners ran too (offset -0.11 to 0.10 mV). The whole CI was not run again after that change. Every other row is met or stands in `signoff/pending`: the model row, the three flow rows, the drawn core, and the trim and layout faults, which are not built yet.
