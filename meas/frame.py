@@ -1,12 +1,11 @@
 """Frame figures: held-output error over one scan, pre-trim pedestal."""
 
 import argparse
-import os
 
 import numpy as np
 
 from meas.held import COLUMNS, held_samples
-from meas.sampling import MeasurementError, load_table, report, run
+from meas.sampling import MeasurementError, load_table, report, run, run_file
 
 
 def frame_figures(table, expected):
@@ -23,7 +22,7 @@ def frame_figures(table, expected):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "frame.txt"))
+    parser.add_argument("--data", default=run_file("frame.txt"))
     parser.add_argument("--expect", type=int, required=True, help="valid samples the frame must give")
     args = parser.parse_args()
     report(frame_figures(load_table(args.data, COLUMNS), args.expect))

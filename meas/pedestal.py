@@ -1,12 +1,11 @@
 """Pedestal figures: worst held error after calibration, calibration time."""
 
 import argparse
-import os
 
 import numpy as np
 
 from meas.held import COLUMNS, held_samples
-from meas.sampling import MeasurementError, bits_at, crossings, load_table, logic_threshold, report, run
+from meas.sampling import MeasurementError, bits_at, crossings, load_table, logic_threshold, report, run, run_file
 
 TRIM_BITS = [f"v(trim{bit})" for bit in range(5, -1, -1)]
 
@@ -36,7 +35,7 @@ def pedestal_figures(table, expected):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pedestal.txt"))
+    parser.add_argument("--data", default=run_file("pedestal.txt"))
     parser.add_argument("--expect", type=int, required=True, help="valid samples the bench must give")
     args = parser.parse_args()
     report(pedestal_figures(load_table(args.data, COLUMNS + ["v(rst_n)"] + TRIM_BITS), args.expect))

@@ -1,12 +1,11 @@
 """Residual of the previous channel: change of a held value between two frames."""
 
 import argparse
-import os
 
 import numpy as np
 
 from meas.held import COLUMNS, held_samples
-from meas.sampling import MeasurementError, load_table, report, run
+from meas.sampling import MeasurementError, load_table, report, run, run_file
 
 
 def per_frame(channel, out, judged):
@@ -36,7 +35,7 @@ def channel_list(text):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "residual.txt"))
+    parser.add_argument("--data", default=run_file("residual.txt"))
     parser.add_argument("--stepped", type=channel_list, required=True, help="channels after a 0.5 V step")
     parser.add_argument("--steady", type=channel_list, required=True, help="channels after no step")
     args = parser.parse_args()

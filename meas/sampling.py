@@ -11,6 +11,11 @@ class MeasurementError(Exception):
     """A simulator output that cannot be measured."""
 
 
+def run_file(name):
+    """A file of the sign-off run folder, or of the current folder outside one."""
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
 def load_table(path, columns):
     """Read a wrdata table written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):

@@ -1,12 +1,11 @@
 """THD of a coherent record of held values."""
 
 import argparse
-import os
 
 import numpy as np
 
 from meas.held import COLUMNS, held_samples
-from meas.sampling import MeasurementError, load_table, report, run
+from meas.sampling import MeasurementError, load_table, report, run, run_file
 
 
 def thd_dbc(record, cycles, harmonics=10):
@@ -41,7 +40,7 @@ def thd_figures(table, channel_wanted, points, skip, cycles):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "thd.txt"))
+    parser.add_argument("--data", default=run_file("thd.txt"))
     parser.add_argument("--channel", type=int, required=True)
     parser.add_argument("--points", type=int, default=128)
     parser.add_argument("--skip", type=int, default=5)
