@@ -8,12 +8,13 @@ XMI1N CLKP CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMI1P CLKP CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * HOLD EXTENSION
-* starved pull-down into 65 fF delays the rising CLK by about 9 ns, so
-* PH2 stays high past the SAR's sampling edge; the falling CLK passes at
-* once through the NOR
+* starved pull-down into 52 fF delays the rising CLK, so PH2 stays high
+* past the SAR's sampling edge; the falling CLK passes at once through the
+* NOR. The delay runs 6.5 ns at ff_hot to 11.8 ns at ss_hot, centred in
+* the 5 to 15 ns window by the capacitor.
 XMD1N D1 CLKP VSS VSS sg13_lv_nmos w=0.15u l=4u
 XMD1P D1 CLKP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XCD1 D1 VSS cap_cmim w=6.5u l=6.5u
+XCD1 D1 VSS cap_cmim w=5.8u l=5.8u
 XMLN1 CLKL CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMLN2 CLKL D1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMLP1 CLKL_M CLKB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
@@ -65,10 +66,11 @@ XMK2N PH1D K1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMK2P PH1D K1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * STROBE
-* 30 ns starved delay sets the pulse width; CALEN gates it
+* starved delay into 204 fF sets the pulse width, 23 ns at ff_hot to
+* 42 ns at ss_hot, centred in 20 to 50 ns; CALEN gates it
 XMS1N D3 CLKP VSS VSS sg13_lv_nmos w=0.15u l=4u
 XMS1P D3 CLKP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XCS1 D3 VSS cap_cmim w=12.5u l=12.5u
+XCS1 D3 VSS cap_cmim w=11.6u l=11.6u
 XMS2N1 SN CALEN SN1 VSS sg13_lv_nmos w=0.6u l=0.13u
 XMS2N2 SN1 CLKP SN2 VSS sg13_lv_nmos w=0.6u l=0.13u
 XMS2N3 SN2 D3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
