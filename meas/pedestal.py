@@ -1,13 +1,37 @@
-"""Pedestal figures: worst held error after calibration, calibration time."""
+"""Pedestal figures: worst held error after calibration, pre-trim pedestal, calibration time."""
 
 import argparse
 
 import numpy as np
 
 from meas.held import COLUMNS, held_samples
-from meas.sampling import MeasurementError, bits_at, crossings, load_table, logic_threshold, report, run, run_file
+from meas.sampling import (MeasurementError, bits_at, crossings, load_table, logic_threshold, report, run, run_file,
+                           value_at)
 
 TRIM_BITS = [f"v(trim{bit})" for bit in range(5, -1, -1)]
+NEUTRAL = 32
+PEDESTAL_COLUMNS = COLUMNS + ["v(vref)", "v(rst_n)"] + TRIM_BITS
+
+
+def pretrim_mv(table, release):
+    """OUT - VREF at the decision of the first search step, whose trial code is the neutral 32.
+
+    The code first leaves 32 at the hold after that decision, so the decision
+    is the last rising CLK edge before the code is seen to move.
+    """
+    time, clk = table["time"], table["v(clk)"]
+    threshold = logic_threshold(table)
+    rises = crossings(time, clk, threshold, rising=True)
+    rises = rises[rises > release]
+    codes = bits_at(time, [table[name] for name in TRIM_BITS], rises, threshold)
+    moved = np.nonzero(codes != NEUTRAL)[0]
+    if len(moved) == 0:
+        raise MeasurementError("the trim code never leaves 32 after reset release")
+    if moved[0] == 0:
+        raise MeasurementError(f"the trim code is {codes[0]}, not 32, at the first edge after reset release")
+    decision = rises[moved[0] - 1]
+    held = value_at(time, table["v(out)"], decision) - value_at(time, table["v(vref)"], decision)
+    return 1e3 * held[0]
 
 
 def pedestal_figures(table, expected):
@@ -28,6 +52,7 @@ def pedestal_figures(table, expected):
     return {
         "worst_mv": 1e3 * np.abs(out - vin).max(),
         "mean_mv": 1e3 * (out - vin).mean(),
+        "pretrim_mv": pretrim_mv(table, release[0]),
         "cal_clocks": float(clocks),
         "trim_code": float(code),
     }
@@ -38,7 +63,7 @@ def main():
     parser.add_argument("--data", default=run_file("pedestal.txt"))
     parser.add_argument("--expect", type=int, required=True, help="valid samples the bench must give")
     args = parser.parse_args()
-    report(pedestal_figures(load_table(args.data, COLUMNS + ["v(rst_n)"] + TRIM_BITS), args.expect))
+    report(pedestal_figures(load_table(args.data, PEDESTAL_COLUMNS), args.expect))
 
 
 if __name__ == "__main__":
