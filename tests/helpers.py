@@ -2,6 +2,9 @@
 
 import numpy as np
 
+from meas.pedestal import PEDESTAL_COLUMNS, TRIM_BITS
+from meas.sampling import load_table
+
 SLOT = 1562.5e-9
 VDD = 1.2
 
@@ -37,3 +40,36 @@ def scan_table(slots, channel_of_slot, out_of_slot, source_levels, done_from=0):
     for k in range(16):
         columns[f"v(src{k})"] = np.full_like(time, source_levels[k])
     return columns
+
+
+# PEDESTAL BENCH
+LEVELS = [0.3 + 0.5 * k / 15 for k in range(16)]
+VREF = 0.5501
+FIRST_TRIAL = 4
+
+
+def first_trial_then(code):
+    """Neutral code through the first trial's hold in slot 4, then the given code."""
+    return lambda n: 32 if n <= FIRST_TRIAL else code
+
+
+def pedestal_table(tmp_path, offsets, release_slot=2.25, done_slot=21, code_of_slot=first_trial_then(37),
+                   held_of_slot=None, extra_release=False):
+    """Calibration from reset release, then a scan whose channel k is held offsets[k] off its source."""
+    columns = scan_table(40, lambda n: n % 16, lambda n: LEVELS[n % 16] + offsets.get(n % 16, 0.0),
+                         LEVELS, done_from=done_slot)
+    time = columns["time"]
+    slot = np.minimum((time // SLOT).astype(int), 39)
+    if held_of_slot:
+        for n, level in held_of_slot.items():
+            columns["v(out)"][slot == n] = level
+    rst = np.where(time > release_slot * SLOT, VDD, 0.0)
+    if extra_release:
+        rst = np.where((time > 5 * SLOT) & (time < 6 * SLOT), 0.0, rst)
+    columns["v(rst_n)"] = rst
+    columns["v(vref)"] = np.full_like(time, VREF)
+    code = np.array([code_of_slot(n) for n in slot])
+    for bit, name in zip(range(5, -1, -1), TRIM_BITS):
+        columns[name] = VDD * ((code >> bit) & 1)
+    path = write_table(str(tmp_path / "p.txt"), columns)
+    return load_table(path, PEDESTAL_COLUMNS)

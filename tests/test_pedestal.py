@@ -1,50 +1,19 @@
 import numpy as np
 import pytest
 
-from meas.pedestal import PEDESTAL_COLUMNS, TRIM_BITS, pedestal_figures
+from meas.pedestal import PEDESTAL_COLUMNS, pedestal_figures
 from meas.sampling import MeasurementError, load_table
-from helpers import SLOT, VDD, scan_table, write_table
-
-LEVELS = [0.3 + 0.5 * k / 15 for k in range(16)]
-VREF = 0.5501
-FIRST_TRIAL = 4
-
-
-def first_trial_then(code):
-    """Neutral code through the first trial's hold in slot 4, then the given code."""
-    return lambda n: 32 if n <= FIRST_TRIAL else code
-
-
-def bench(tmp_path, offsets, release_slot=2.25, done_slot=21, code_of_slot=first_trial_then(37),
-          held_of_slot=None, extra_release=False):
-    columns = scan_table(40, lambda n: n % 16, lambda n: LEVELS[n % 16] + offsets.get(n % 16, 0.0),
-                         LEVELS, done_from=done_slot)
-    time = columns["time"]
-    slot = np.minimum((time // SLOT).astype(int), 39)
-    if held_of_slot:
-        for n, level in held_of_slot.items():
-            columns["v(out)"][slot == n] = level
-    rst = np.where(time > release_slot * SLOT, VDD, 0.0)
-    if extra_release:
-        rst = np.where((time > 5 * SLOT) & (time < 6 * SLOT), 0.0, rst)
-    columns["v(rst_n)"] = rst
-    columns["v(vref)"] = np.full_like(time, VREF)
-    code = np.array([code_of_slot(n) for n in slot])
-    for bit, name in zip(range(5, -1, -1), TRIM_BITS):
-        columns[name] = VDD * ((code >> bit) & 1)
-    path = write_table(str(tmp_path / "p.txt"), columns)
-    return load_table(path, PEDESTAL_COLUMNS)
-
+from helpers import FIRST_TRIAL, LEVELS, VREF, pedestal_table, scan_table, write_table
 
 @pytest.mark.parametrize("offsets, worst", [({3: 0.0007, 9: -0.0004}, 0.7), ({3: 0.0004, 9: -0.0007}, 0.7)])
 def test_worst_pedestal_either_sign(tmp_path, offsets, worst):
-    figures = pedestal_figures(bench(tmp_path, offsets), 19)
+    figures = pedestal_figures(pedestal_table(tmp_path, offsets), 19)
     assert figures["worst_mv"] == pytest.approx(worst, rel=1e-3)
 
 
 def test_calibration_clocks_and_code(tmp_path):
     # CLK rises at 2.5 .. 20.5 slots between release and CAL_DONE at 21
-    figures = pedestal_figures(bench(tmp_path, {}), 19)
+    figures = pedestal_figures(pedestal_table(tmp_path, {}), 19)
     assert figures["cal_clocks"] == 19
     assert figures["trim_code"] == 37
 
@@ -53,28 +22,28 @@ def test_calibration_clocks_and_code(tmp_path):
 def test_pretrim_is_the_first_trial_held_against_vref(tmp_path, pretrim):
     # the holds around the first trial differ, so a neighbouring edge shows
     held = {FIRST_TRIAL - 1: VREF + 0.004, FIRST_TRIAL: VREF + pretrim, FIRST_TRIAL + 1: VREF - 0.003}
-    figures = pedestal_figures(bench(tmp_path, {}, held_of_slot=held), 19)
+    figures = pedestal_figures(pedestal_table(tmp_path, {}, held_of_slot=held), 19)
     assert figures["pretrim_mv"] == pytest.approx(pretrim * 1e3, rel=1e-6)
 
 
 def test_code_that_never_leaves_neutral_fails(tmp_path):
     with pytest.raises(MeasurementError, match="never leaves 32"):
-        pedestal_figures(bench(tmp_path, {}, code_of_slot=lambda n: 32), 19)
+        pedestal_figures(pedestal_table(tmp_path, {}, code_of_slot=lambda n: 32), 19)
 
 
 def test_code_other_than_neutral_at_release_fails(tmp_path):
     with pytest.raises(MeasurementError, match="not 32"):
-        pedestal_figures(bench(tmp_path, {}, code_of_slot=lambda n: 31), 19)
+        pedestal_figures(pedestal_table(tmp_path, {}, code_of_slot=lambda n: 31), 19)
 
 
 def test_second_release_fails(tmp_path):
     with pytest.raises(MeasurementError, match="RST_N rises 2 times"):
-        pedestal_figures(bench(tmp_path, {}, extra_release=True), 19)
+        pedestal_figures(pedestal_table(tmp_path, {}, extra_release=True), 19)
 
 
 def test_missing_samples_fail(tmp_path):
     with pytest.raises(MeasurementError, match="valid samples"):
-        pedestal_figures(bench(tmp_path, {}), 48)
+        pedestal_figures(pedestal_table(tmp_path, {}), 48)
 
 
 def test_missing_reference_column_fails(tmp_path):
