@@ -1,10 +1,13 @@
 richold_chan bench: precharge, single-channel tracking, steps, hold switch, idle
 
 .param slot=1562.5n half=781.25n
-.param wire=0.3p
 
 * SUPPLY
-VDD VDD 0 PWL(0 0 5n {vdd})
+* Full supply from t = 0 with every control low, so the operating point is
+* the idle state and every inner node of the cells is driven. Bus A is held
+* only by the leakage of the off switches. The solver finds it directly,
+* whereas a nodeset on it sent the solver into gmin stepping at tt.
+VDD VDD 0 {vdd}
 VDDC VDD VDDC 0
 VDDF VDD VDDF 0
 VDDP VDD VDDP 0
@@ -37,15 +40,15 @@ VOUT OUTS 0 PWL(0 0.55 {2*slot+half+3n} 0.55 {2*slot+half+8n} 0.3 {3*slot+3n} 0.
 ROUT OUTS OUT 100
 
 * CHANNEL UNDER TEST AND S_FB
-XCH VIN BUS SEL PRE PH1 VDDC 0 richold_chan
-XFB OUT BUS VDDF VDDF PH2 VDDF 0 richold_chan
+XCH VIN BUS SEL PRE PH1 VDDC 0 richold_chan_wired
+XFB OUT BUS VDDF VDDF PH2 VDDF 0 richold_chan_wired
 
 * BUS LOAD
 * Ch on the X node, which the OTA holds near VREF in track
 XCH0 XTOP BUS cap_cmim w=44.8u l=44.8u
 VX XS 0 0.55
 RX XS XTOP 100
-CWIRE BUS 0 {wire}
+XWIRE BUS 0 cap_cmim w=14.1u l=14.1u ; 0.3 pF of bus wiring
 
 * the other 16 channel switches, off, with their inputs near mid-scale
 XOFF BUS 0 OTHER 0 sg13_lv_nmos w=32u l=0.13u ng=32
@@ -61,9 +64,9 @@ VP3 P3S 0 0.8
 RP1 P1S P1IN 5k
 RP2 P2S P2IN 5k
 RP3 P3S P3IN 5k
-XP1 P1IN P1BUS SEL PRE PH1 VDDP 0 richold_chan
-XP2 P2IN P2BUS SEL PRE PH1 VDDP 0 richold_chan
-XP3 P3IN P3BUS SEL PRE PH1 VDDP 0 richold_chan
+XP1 P1IN P1BUS SEL PRE PH1 VDDP 0 richold_chan_wired
+XP2 P2IN P2BUS SEL PRE PH1 VDDP 0 richold_chan_wired
+XP3 P3IN P3BUS SEL PRE PH1 VDDP 0 richold_chan_wired
 VL1 L1S 0 0.2
 VL2 L2S 0 0.45
 VL3 L3S 0 0.7
@@ -77,14 +80,17 @@ RL3 P3BUS L3S 25k
 set num_threads=1
 save v(VDD) v(SRC) v(BUS) v(OUT) v(VIN) v(SEL) v(PRE) v(PH1) v(PH2) i(VDDC)
 + v(P1IN) v(P1BUS) v(P2IN) v(P2BUS) v(P3IN) v(P3BUS)
-+ v(xch.GATE) v(xch.TOP) v(xch.BOTTOM) v(xch.PASS) v(xch.CHAIN) v(xch.CLAMP) v(xch.OFF) v(xch.SINK)
-+ v(xfb.GATE) v(xfb.TOP) v(xfb.BOTTOM) v(xfb.PASS) v(xfb.CHAIN) v(xfb.CLAMP) v(xfb.OFF) v(xfb.SINK)
++ v(xch.xcell.GATE) v(xch.xcell.TOP) v(xch.xcell.BOTTOM) v(xch.xcell.PASS) v(xch.xcell.SHADOW)
++ v(xch.xcell.CHAIN) v(xch.xcell.CLAMP) v(xch.xcell.SCLAMP) v(xch.xcell.OFF) v(xch.xcell.STACK)
++ v(xfb.xcell.GATE) v(xfb.xcell.TOP) v(xfb.xcell.BOTTOM) v(xfb.xcell.PASS) v(xfb.xcell.SHADOW)
++ v(xfb.xcell.CHAIN) v(xfb.xcell.CLAMP) v(xfb.xcell.SCLAMP) v(xfb.xcell.OFF) v(xfb.xcell.STACK)
 tran 5n 10937.5n
 
 let slot = 1562.5e-9
 let half = 781.25e-9
 let failed = 0
 define vmax(a, b) (a + b + abs(a - b)) / 2
+define vmin(a, b) (a + b - abs(a - b)) / 2
 
 * meas prints its result as name = value, which would read as a figure,
 * so every meas writes to measures.log instead
@@ -134,47 +140,88 @@ foreach probe ron_p1 ron_p2 ron_p3
   let ron_max = vmax(ron_max, ron)
 end
 
+* JUNCTIONS AT TURN-OFF
+* Slots 1 to 6 hold four turn-offs of the channel and six of S_fb.
+let start = slot
+let stop = 7 * slot
+let top_min = 1
+let bottom_min = 1
+foreach cell xch xfb
+  let top_margin = v({$cell}.xcell.TOP) - v(VDD)
+  let low = 1
+  meas tran low MIN top_margin FROM=$&start TO=$&stop >> measures.log
+  if low = 1
+    let failed = 1
+  end
+  let top_min = vmin(top_min, low)
+  let low = 1
+  meas tran low MIN v({$cell}.xcell.BOTTOM) FROM=$&start TO=$&stop >> measures.log
+  if low = 1
+    let failed = 1
+  end
+  let bottom_min = vmin(bottom_min, low)
+end
+
 * OXIDE VOLTAGES
-* gate to source and gate to drain of every device that can see more than
-* VDD, and the boost capacitor, in both cells
-let oxide = abs(v(xch.GATE) - v(VIN))
-let oxide = vmax(oxide, abs(v(xch.GATE) - v(BUS)))
-let oxide = vmax(oxide, abs(v(xch.GATE) - v(xch.BOTTOM)))
-let oxide = vmax(oxide, abs(v(xch.GATE) - v(xch.TOP)))
-let oxide = vmax(oxide, abs(v(xch.GATE) - v(xch.PASS)))
-let oxide = vmax(oxide, abs(v(xch.GATE) - v(VDD)))
-let oxide = vmax(oxide, abs(v(xch.PASS) - v(xch.TOP)))
-let oxide = vmax(oxide, abs(v(xch.TOP) - v(xch.BOTTOM)))
-let oxide = vmax(oxide, abs(v(VDD) - v(xch.CLAMP)))
-let oxide = vmax(oxide, abs(v(xch.OFF) - v(xch.CLAMP)))
-let oxide = vmax(oxide, abs(v(xch.OFF) - v(xch.BOTTOM)))
-let oxide = vmax(oxide, abs(v(xch.OFF) - v(xch.SINK)))
-let oxide = vmax(oxide, abs(v(SEL) - v(xch.PASS)))
-let oxide = vmax(oxide, abs(v(SEL) - v(xch.CHAIN)))
-let oxide = vmax(oxide, abs(v(PH1) - v(xch.CHAIN)))
-let oxide = vmax(oxide, abs(v(PH1) - v(xch.BOTTOM)))
-let oxide = vmax(oxide, abs(v(SEL) - v(xch.SINK)))
-let oxide = vmax(oxide, abs(v(PRE) - v(xch.SINK)))
-let oxide = vmax(oxide, abs(v(xfb.GATE) - v(OUT)))
-let oxide = vmax(oxide, abs(v(xfb.GATE) - v(BUS)))
-let oxide = vmax(oxide, abs(v(xfb.GATE) - v(xfb.BOTTOM)))
-let oxide = vmax(oxide, abs(v(xfb.GATE) - v(xfb.TOP)))
-let oxide = vmax(oxide, abs(v(xfb.GATE) - v(xfb.PASS)))
-let oxide = vmax(oxide, abs(v(xfb.GATE) - v(VDD)))
-let oxide = vmax(oxide, abs(v(xfb.PASS) - v(xfb.TOP)))
-let oxide = vmax(oxide, abs(v(xfb.TOP) - v(xfb.BOTTOM)))
-let oxide = vmax(oxide, abs(v(VDD) - v(xfb.CLAMP)))
-let oxide = vmax(oxide, abs(v(xfb.OFF) - v(xfb.CLAMP)))
-let oxide = vmax(oxide, abs(v(xfb.OFF) - v(xfb.BOTTOM)))
-let oxide = vmax(oxide, abs(v(xfb.OFF) - v(xfb.SINK)))
-let oxide = vmax(oxide, abs(v(VDD) - v(xfb.PASS)))
-let oxide = vmax(oxide, abs(v(VDD) - v(xfb.CHAIN)))
-let oxide = vmax(oxide, abs(v(PH2) - v(xfb.CHAIN)))
-let oxide = vmax(oxide, abs(v(PH2) - v(xfb.BOTTOM)))
+* gate to source and gate to drain of every device, and the boost
+* capacitor, in both cells
+let oxide = 0
+foreach cell xch xfb
+  let gate = v({$cell}.xcell.GATE)
+  let top = v({$cell}.xcell.TOP)
+  let bottom = v({$cell}.xcell.BOTTOM)
+  let pass = v({$cell}.xcell.PASS)
+  let shadow = v({$cell}.xcell.SHADOW)
+  let clamp = v({$cell}.xcell.CLAMP)
+  let sclamp = v({$cell}.xcell.SCLAMP)
+  let off = v({$cell}.xcell.OFF)
+  let oxide = vmax(oxide, abs(top - bottom))
+  let oxide = vmax(oxide, abs(pass - top))
+  let oxide = vmax(oxide, abs(pass - gate))
+  let oxide = vmax(oxide, abs(pass - shadow))
+  let oxide = vmax(oxide, abs(shadow - top))
+  let oxide = vmax(oxide, abs(shadow - bottom))
+  let oxide = vmax(oxide, abs(gate - top))
+  let oxide = vmax(oxide, abs(gate - v(VDD)))
+  let oxide = vmax(oxide, abs(v(VDD) - clamp))
+  let oxide = vmax(oxide, abs(v(VDD) - shadow))
+  let oxide = vmax(oxide, abs(v(VDD) - sclamp))
+  let oxide = vmax(oxide, abs(off - clamp))
+  let oxide = vmax(oxide, abs(off - sclamp))
+  let oxide = vmax(oxide, abs(off - bottom))
+  let oxide = vmax(oxide, abs(off))
+end
+
+* the devices on the ports, whose nodes differ between the two cells
+let oxide = vmax(oxide, abs(v(xch.xcell.GATE) - v(VIN)))
+let oxide = vmax(oxide, abs(v(xch.xcell.GATE) - v(BUS)))
+let oxide = vmax(oxide, abs(v(xch.xcell.SHADOW) - v(VIN)))
+let oxide = vmax(oxide, abs(v(PH1) - v(VDD)))
+let oxide = vmax(oxide, abs(v(PH1) - v(xch.xcell.PASS)))
+let oxide = vmax(oxide, abs(v(PH1) - v(xch.xcell.CHAIN)))
+let oxide = vmax(oxide, abs(v(PH1) - v(xch.xcell.OFF)))
+let oxide = vmax(oxide, abs(v(PH1) - v(xch.xcell.STACK)))
+let oxide = vmax(oxide, abs(v(SEL) - v(xch.xcell.CHAIN)))
+let oxide = vmax(oxide, abs(v(SEL) - v(xch.xcell.BOTTOM)))
+let oxide = vmax(oxide, abs(v(SEL) - v(xch.xcell.OFF)))
+let oxide = vmax(oxide, abs(v(SEL) - v(xch.xcell.STACK)))
+let oxide = vmax(oxide, abs(v(SEL) - v(VDD)))
+let oxide = vmax(oxide, abs(v(SEL)))
+let oxide = vmax(oxide, abs(v(xfb.xcell.GATE) - v(OUT)))
+let oxide = vmax(oxide, abs(v(xfb.xcell.GATE) - v(BUS)))
+let oxide = vmax(oxide, abs(v(xfb.xcell.SHADOW) - v(OUT)))
+let oxide = vmax(oxide, abs(v(PH2) - v(VDD)))
+let oxide = vmax(oxide, abs(v(PH2) - v(xfb.xcell.PASS)))
+let oxide = vmax(oxide, abs(v(PH2) - v(xfb.xcell.CHAIN)))
+let oxide = vmax(oxide, abs(v(PH2) - v(xfb.xcell.OFF)))
+let oxide = vmax(oxide, abs(v(PH2) - v(xfb.xcell.STACK)))
+let oxide = vmax(oxide, abs(v(VDD) - v(xfb.xcell.CHAIN)))
+let oxide = vmax(oxide, abs(v(VDD) - v(xfb.xcell.BOTTOM)))
+let oxide = vmax(oxide, abs(v(VDD) - v(xfb.xcell.OFF)))
+let oxide = vmax(oxide, abs(v(VDD) - v(xfb.xcell.STACK)))
 
 * Steady windows are the last 100 ns of each track and hold interval
-* after the first precharge. Before its first precharge a channel floats
-* BOTTOM about 10 mV above VDD after power-up.
+* after the first precharge.
 let vox = 0
 let k = 0
 while k < 7
@@ -216,6 +263,8 @@ if failed = 0
   let idle_ua = abs(idle) * 1e6
   echo "settle_uv = $&settle_uv"
   echo "hold_settle_uv = $&hold_settle_uv"
+  echo "top_min_v = $&top_min"
+  echo "bottom_min_v = $&bottom_min"
   echo "vox_max_v = $&vox"
   echo "idle_ua = $&idle_ua"
 else

@@ -34,8 +34,8 @@ XBIAS IBIAS NBIAS VDD 0 richold_bias
 XPHASE CLK 0 PH1 PH1E PH2 STROBE VDD 0 richold_phase
 
 * REFERENCE CHANNEL AND S_FB
-XCHREF VREF A VDD VDD PH1 VDD 0 richold_chan
-XFB OUT A VDD VDD PH2 VDD 0 richold_chan
+XCHREF VREF A VDD VDD PH1 VDD 0 richold_chan_wired
+XFB OUT A VDD VDD PH2 VDD 0 richold_chan_wired
 
 * HOLD, TRIM, OTA
 XHOLD A X OUT PH1E VDD 0 richold_hold

@@ -8,26 +8,26 @@ XBIAS IBIAS NBIAS VDD VSS richold_bias
 XPHASE CLK CMPEN PH1 PH1E PH2 STROBE VDD VSS richold_phase
 
 * CHANNELS
-XCH0 VIN0 A SEL0 PRE0 PH1 VDD VSS richold_chan
-XCH1 VIN1 A SEL1 PRE1 PH1 VDD VSS richold_chan
-XCH2 VIN2 A SEL2 PRE2 PH1 VDD VSS richold_chan
-XCH3 VIN3 A SEL3 PRE3 PH1 VDD VSS richold_chan
-XCH4 VIN4 A SEL4 PRE4 PH1 VDD VSS richold_chan
-XCH5 VIN5 A SEL5 PRE5 PH1 VDD VSS richold_chan
-XCH6 VIN6 A SEL6 PRE6 PH1 VDD VSS richold_chan
-XCH7 VIN7 A SEL7 PRE7 PH1 VDD VSS richold_chan
-XCH8 VIN8 A SEL8 PRE8 PH1 VDD VSS richold_chan
-XCH9 VIN9 A SEL9 PRE9 PH1 VDD VSS richold_chan
-XCH10 VIN10 A SEL10 PRE10 PH1 VDD VSS richold_chan
-XCH11 VIN11 A SEL11 PRE11 PH1 VDD VSS richold_chan
-XCH12 VIN12 A SEL12 PRE12 PH1 VDD VSS richold_chan
-XCH13 VIN13 A SEL13 PRE13 PH1 VDD VSS richold_chan
-XCH14 VIN14 A SEL14 PRE14 PH1 VDD VSS richold_chan
-XCH15 VIN15 A SEL15 PRE15 PH1 VDD VSS richold_chan
-XCHREF VREF A SEL16 PRE16 PH1 VDD VSS richold_chan
+XCH0 VIN0 A SEL0 PRE0 PH1 VDD VSS richold_chan_wired
+XCH1 VIN1 A SEL1 PRE1 PH1 VDD VSS richold_chan_wired
+XCH2 VIN2 A SEL2 PRE2 PH1 VDD VSS richold_chan_wired
+XCH3 VIN3 A SEL3 PRE3 PH1 VDD VSS richold_chan_wired
+XCH4 VIN4 A SEL4 PRE4 PH1 VDD VSS richold_chan_wired
+XCH5 VIN5 A SEL5 PRE5 PH1 VDD VSS richold_chan_wired
+XCH6 VIN6 A SEL6 PRE6 PH1 VDD VSS richold_chan_wired
+XCH7 VIN7 A SEL7 PRE7 PH1 VDD VSS richold_chan_wired
+XCH8 VIN8 A SEL8 PRE8 PH1 VDD VSS richold_chan_wired
+XCH9 VIN9 A SEL9 PRE9 PH1 VDD VSS richold_chan_wired
+XCH10 VIN10 A SEL10 PRE10 PH1 VDD VSS richold_chan_wired
+XCH11 VIN11 A SEL11 PRE11 PH1 VDD VSS richold_chan_wired
+XCH12 VIN12 A SEL12 PRE12 PH1 VDD VSS richold_chan_wired
+XCH13 VIN13 A SEL13 PRE13 PH1 VDD VSS richold_chan_wired
+XCH14 VIN14 A SEL14 PRE14 PH1 VDD VSS richold_chan_wired
+XCH15 VIN15 A SEL15 PRE15 PH1 VDD VSS richold_chan_wired
+XCHREF VREF A SEL16 PRE16 PH1 VDD VSS richold_chan_wired
 
 * FLIP-AROUND SWITCH
-XFB OUT A VDD VDD PH2 VDD VSS richold_chan
+XFB OUT A VDD VDD PH2 VDD VSS richold_chan_wired
 
 * HOLD, TRIM, OTA, COMPARATOR
 XHOLD A X OUT PH1E VDD VSS richold_hold
