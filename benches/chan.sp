@@ -4,9 +4,7 @@ richold_chan bench: precharge, single-channel tracking, steps, hold switch, idle
 
 * SUPPLY
 * Full supply from t = 0 with every control low, so the operating point is
-* the idle state and every inner node of the cells is driven. Bus A is held
-* only by the leakage of the off switches. The solver finds it directly,
-* whereas a nodeset on it sent the solver into gmin stepping at tt.
+* the idle state and every inner node of the cells is driven.
 VDD VDD 0 {vdd}
 VDDC VDD VDDC 0
 VDDF VDD VDDF 0
@@ -73,6 +71,12 @@ VL3 L3S 0 0.7
 RL1 P1BUS L1S 25k
 RL2 P2BUS L2S 25k
 RL3 P3BUS L3S 25k
+
+* INITIAL STATE
+* Bus A sees only off switches, whose leakage at ss_cold is too small for
+* the operating point to converge, and a nodeset does not help. It starts
+* at mid-scale instead, as S_fb leaves it.
+.ic v(BUS)=0.55
 
 .options method=gear reltol=1e-5 vntol=1e-7
 
