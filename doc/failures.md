@@ -16,6 +16,33 @@ Each note gives what failed, the cause and the fix, in the order met.
 - Ron of 961 Ohm at ss_cold once 5 fF of wiring was put on three inner nodes.
   Cause: body effect at 0.8 V leaves little overdrive, so Ron depends steeply on the boost ratio.
   Fix: boost capacitor raised from 98 to 183 fF, giving 688 Ohm with the same wiring.
+- At every turn-off TOP fell 0.48 to 0.61 V below VDD and BOTTOM 0.21 to 0.23 V below VSS.
+  Cause: the clamp drained the boost capacitor through the pass device while PASS was still held on BOTTOM, and the minimum bottom reset was slower than the clamp.
+  Fix: PASS, BOTTOM's input device and the PASS hold now follow SHADOW, a copy of GATE with its own clamp, a PMOS pulls PASS to VDD as PH falls, and BOTTOM is held at VSS whenever the switch is off.
+- With the first SHADOW latch TOP still fell 0.40 V below VDD at tt.
+  Cause: SHADOW shared the gate clamp's lower device and fought its own pull-up, so PASS followed BOTTOM down while the gate clamp drained TOP.
+  Fix: SHADOW got a clamp of its own.
+- The switch never turned on once the PASS pull-up was widened to 0.3/0.13 um.
+  Cause: with BOTTOM's input device on SHADOW, BOTTOM floats at turn-on and the start-up current charged it, as in the first cut.
+  Fix: the pull-up went back to 0.15/0.6 um and the turn-off pull-up on PASS became a separate PMOS driven by PH.
+- TOP fell 0.23 V below VDD and BOTTOM 0.16 V below VSS at turn-on at ss_cold once SHADOW carried its 2 fF wiring estimate.
+  Cause: GATE drew its charge from TOP while BOTTOM still floated, before SHADOW had put BOTTOM on VIN.
+  Fix: the pass device narrowed to 0.15 um and SHADOW's pull-up widened to 0.3 um, so SHADOW and BOTTOM lead GATE. Turn-on now takes BOTTOM at most 0.07 V below VSS.
+- Bus settling error of 11 uV at ff_hot with a 1 um bottom reset.
+  Cause: its leakage pulls BOTTOM, and so VIN through the 5 kOhm source, toward VSS during track.
+  Fix: bottom reset at 0.3 um, 6.8 uV.
+- CLAMP went 0.24 V below VSS at every turn-on at ss_cold while the gate clamp's cascode had its gate on PASS.
+  Cause: PASS falling coupled the isolated CLAMP node down.
+  Fix: the cascode gate went back to VDD, at a cost of 0.02 V on TOP at ff_hot.
+- CHAIN and STACK went 0.14 V below VSS each time PH fell in an idle cell.
+  Cause: the PH devices sat next to BOTTOM and VSS, under a floating node.
+  Fix: the PH devices sit next to PASS and OFF, so this happens only when SEL falls.
+- The bench's operating point fell back to a transient operating point at ss_cold.
+  Cause: bus A sees only off switches, whose leakage at 0 C is too small to fix it. A nodeset on bus A or on the stack nodes did not help.
+  Fix: the bench starts bus A at 0.55 V with .ic, the supply is at full value from t = 0 and every control starts low.
+- The frame bench stopped with "unknown subckt richold_chan_wired".
+  Cause: signoff supplies a listed cell's own subcircuit only, so the wrapper in the same file never reached decks that instantiate it.
+  Fix: the wrapper is listed as a cell of its own with the channel cell's file, and the trim bench names it.
 
 ## OTA (richold_ota) and hold switch (richold_hold)
 
