@@ -34,9 +34,13 @@ XMSC SHADOW VDD SCLAMP VSS sg13_lv_nmos w=0.15u l=0.13u ; cascode, minimum for l
 XMSL SCLAMP OFF VSS VSS sg13_lv_nmos w=0.15u l=0.13u    ; overpowers XMPS once PASS is at VDD
 
 * BOTTOM PLATE RESET
-* BOTTOM is held at VSS whenever the switch is off, so every idle cell
-* keeps its boost capacitor charged and the cell has no use for PRE.
-XMRB BOTTOM OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; wider injects more charge at turn-on and leaks VIN away at ff, 85 C
+* BOTTOM is held at VSS while the switch is off and the channel is on SEL
+* or PRE, so the next channel precharges its boost capacitor while the
+* current one tracks, and an idle channel's boost capacitor is released.
+* SEL is still high through every turn-off, so BOTTOM is held then too.
+XMRB BOTTOM OFF SINK VSS sg13_lv_nmos w=0.3u l=0.13u ; wider injects more charge at turn-on and leaks VIN away at ff, 85 C
+XMRP SINK PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMRS SINK SEL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * INPUT GATE
 * minimum size, drives only the clamps and the bottom reset

@@ -18,7 +18,7 @@ Each note gives what failed, the cause and the fix, in the order met.
   Fix: boost capacitor raised from 98 to 183 fF, giving 688 Ohm with the same wiring.
 - At every turn-off TOP fell 0.48 to 0.61 V below VDD and BOTTOM 0.21 to 0.23 V below VSS.
   Cause: the clamp drained the boost capacitor through the pass device while PASS was still held on BOTTOM, and the minimum bottom reset was slower than the clamp.
-  Fix: PASS, BOTTOM's input device and the PASS hold now follow SHADOW, a copy of GATE with its own clamp, a PMOS pulls PASS to VDD as PH falls, and BOTTOM is held at VSS whenever the switch is off.
+  Fix: PASS, BOTTOM's input device and the PASS hold now follow SHADOW, a copy of GATE with its own clamp, a PMOS pulls PASS to VDD as PH falls, and BOTTOM is held at VSS through every turn-off.
 - With the first SHADOW latch TOP still fell 0.40 V below VDD at tt.
   Cause: SHADOW shared the gate clamp's lower device and fought its own pull-up, so PASS followed BOTTOM down while the gate clamp drained TOP.
   Fix: SHADOW got a clamp of its own.
@@ -40,6 +40,9 @@ Each note gives what failed, the cause and the fix, in the order met.
 - The bench's operating point fell back to a transient operating point at ss_cold.
   Cause: bus A sees only off switches, whose leakage at 0 C is too small to fix it. A nodeset on bus A or on the stack nodes did not help.
   Fix: the bench starts bus A at 0.55 V with .ic, the supply is at full value from t = 0 and every control starts low.
+- Holding BOTTOM at VSS whenever the switch was off left PRE unused, so every idle channel kept a charged boost capacitor and sequential turn-on was lost.
+  Cause: the bottom reset had been reduced to one device on OFF.
+  Fix: the reset again runs through SEL or PRE below the OFF device. SEL stays high through every turn-off, so BOTTOM is still held then (lowest BOTTOM -0.067 V at ss_cold).
 - The frame bench stopped with "unknown subckt richold_chan_wired".
   Cause: signoff supplies a listed cell's own subcircuit only, so the wrapper in the same file never reached decks that instantiate it.
   Fix: the wrapper is listed as a cell of its own with the channel cell's file, and the trim bench names it.
