@@ -2,6 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 CONFIG := signoff/richold.toml
 BENCHES := frame residual pedestal thd noise stability comparator trim chan phase
@@ -12,7 +13,7 @@ RTL := rtl/richold_ctrl.sv
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tools logic-bench test pytest signoff $(BENCHES)
+.PHONY: all rtl tools layout logic-bench test pytest signoff $(BENCHES)
 
 all: rtl
 
@@ -40,6 +41,13 @@ $(LOGIC_TB): tb/richold_ctrl_tb.sv $(RTL) | tools
 logic-bench: $(LOGIC_TB)
 	vvp -n $(LOGIC_TB)
 
+# LAYOUT
+# The script runs every time because it is quick and a planted fault patches it.
+layout:
+	@$(KLAYOUT_PYTHON) -c "import pya" 2>/dev/null || \
+	  { echo "missing KLayout Python module in $(KLAYOUT_PYTHON) (set KLAYOUT_PYTHON)" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/richold_core.py
+
 # BENCHES AT ONE CORNER
 $(BENCHES): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -48,7 +56,7 @@ $(BENCHES): rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
