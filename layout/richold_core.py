@@ -143,6 +143,8 @@ class Strip:
         self.points = {}      # (bank, net) -> x of each drop onto its track
         self.terminals = {}   # device -> list of (net, kind, x1, y1, x2, y2)
         self.wells = {}       # well name -> n-well boxes of its devices
+        self.implant = []     # pSD boxes of each run of adjacent PMOS
+        self.implant_open = False
         self.last = None
         self.exits = {}
         self.extra = []       # (bank, net, x) points that only stretch a track
@@ -210,8 +212,14 @@ class Strip:
             self.connect("lower", g, xg)
 
         if kind == "pmos":
-            self.canvas.box("psd", bar_left - 0.18, -0.62, bar_right + 0.18, 0)
+            psd = microns(pcell.bbox_per_layer(self.canvas.layer("psd")))
+            box = (min(bar_left - 0.18, x0 + psd[0]), -0.62, max(bar_right + 0.18, x0 + psd[2]), psd[3])
+            if self.implant and self.implant_open:
+                self.implant[-1].append(box)
+            else:
+                self.implant.append([box])
             self.join_well(well or body, microns(pcell.bbox_per_layer(self.canvas.layer("nwell"))), x0)
+        self.implant_open = kind == "pmos"
         self.terminals[name] = terminals
         self.x += activ[2] - activ[0]
         return terminals
@@ -223,6 +231,7 @@ class Strip:
     def tap(self, kind, net, gap=0.35, well=None):
         """A substrate (ptap1) or well (ntap1) tie, wired to net's upper track."""
         self.advance("p" if kind == "ntap1" else "n", gap)
+        self.implant_open = False
         if kind == "ntap1":
             pcell = self.kit.get("ntap1", w="1u", l="0.78u")
         else:
@@ -256,6 +265,9 @@ class Strip:
             y1 = min(box[1] for box in boxes)
             y2 = max(box[3] for box in boxes)
             self.canvas.box("nwell", x1, y1, x2, y2)
+        for boxes in self.implant:
+            self.canvas.box("psd", min(box[0] for box in boxes), -0.62, max(box[2] for box in boxes),
+                            max(box[3] for box in boxes))
 
         # M4 links, at the first upper drop of each net that has both banks
         link_x = {}
@@ -309,30 +321,33 @@ CHAN_DEVICES = [
     ("XMNQ", "pmos", 0.3, 0.13, 1, "OFF", "PH", "VDD", "VDD", "vdd"),
     ("tap", "ntap1", "TOP", "top"),
     ("XMPC", "pmos", 0.3, 0.5, 1, "VDD", "GATE", "TOP", "TOP", "top"),
-    ("XMUP", "pmos", 0.15, 0.6, 1, "TOP", "GATE", "PASS", "TOP", "top"),
-    ("XMPASS", "pmos", 0.6, 0.13, 1, "TOP", "PASS", "GATE", "TOP", "top"),
+    ("XMPH", "pmos", 0.3, 0.13, 1, "VDD", "PH", "PASS", "TOP", "top"),
+    ("XMUP", "pmos", 0.15, 0.6, 1, "TOP", "SHADOW", "PASS", "TOP", "top"),
+    ("XMPS", "pmos", 0.3, 0.13, 1, "TOP", "PASS", "SHADOW", "TOP", "top"),
+    ("XMPASS", "pmos", 0.15, 0.13, 1, "TOP", "PASS", "GATE", "TOP", "top"),
     ("tap", "ptap1", "VSS", None),
-    ("XMNS", "nmos", 0.3, 0.13, 1, "OFF", "SEL", "STACK", "VSS", None),
-    ("XMNH", "nmos", 0.3, 0.13, 1, "STACK", "PH", "VSS", "VSS", None),
-    ("XMRS", "nmos", 0.15, 0.13, 1, "SINK", "SEL", "VSS", "VSS", None),
-    ("XMRP", "nmos", 0.15, 0.13, 1, "SINK", "PRE", "VSS", "VSS", None),
-    ("XMRB", "nmos", 0.15, 0.13, 1, "BOTTOM", "OFF", "SINK", "VSS", None),
+    ("XMNH", "nmos", 0.3, 0.13, 1, "OFF", "PH", "STACK", "VSS", None),
+    ("XMNS", "nmos", 0.3, 0.13, 1, "STACK", "SEL", "VSS", "VSS", None),
+    ("XMRB", "nmos", 0.3, 0.13, 1, "BOTTOM", "OFF", "VSS", "VSS", None),
     ("XMCL", "nmos", 0.3, 0.13, 1, "CLAMP", "OFF", "VSS", "VSS", None),
     ("XMCC", "nmos", 0.6, 0.13, 1, "GATE", "VDD", "CLAMP", "VSS", None),
+    ("XMSL", "nmos", 0.15, 0.13, 1, "SCLAMP", "OFF", "VSS", "VSS", None),
+    ("XMSC", "nmos", 0.15, 0.13, 1, "SHADOW", "VDD", "SCLAMP", "VSS", None),
     ("tap", "ptap1", "VSS", None),
-    ("XMKS", "nmos", 0.6, 0.13, 1, "PASS", "SEL", "CHAIN", "VSS", None),
-    ("XMKP", "nmos", 0.6, 0.13, 1, "CHAIN", "PH", "BOTTOM", "VSS", None),
-    ("XMPB", "nmos", 0.3, 0.13, 1, "PASS", "GATE", "BOTTOM", "VSS", None),
-    ("XMIN", "nmos", 0.5, 0.13, 1, "VIN", "GATE", "BOTTOM", "VSS", None),
+    ("XMKS", "nmos", 0.6, 0.13, 1, "CHAIN", "SEL", "BOTTOM", "VSS", None),
+    ("XMKP", "nmos", 0.6, 0.13, 1, "PASS", "PH", "CHAIN", "VSS", None),
+    ("XMPB", "nmos", 0.3, 0.13, 1, "PASS", "SHADOW", "BOTTOM", "VSS", None),
+    ("XMIN", "nmos", 0.5, 0.13, 1, "VIN", "SHADOW", "BOTTOM", "VSS", None),
     ("XMS", "nmos", 2.0, 0.13, 2, "VIN", "GATE", "BUS", "VSS", None),
     ("tap", "ptap1", "VSS", None),
 ]
 CHAN_BOOST = (11.0, 11.0)  # XCB, TOP over BOTTOM
-CHAN_UPPER = ["VSS", "VIN", "BUS", "CHAIN", "SINK", "STACK", "CLAMP", "OFF", "PASS", "GATE", "VDD",
+CHAN_UPPER = ["VSS", "VIN", "BUS", "STACK CHAIN", "CLAMP SCLAMP", "OFF", "SHADOW", "PASS", "GATE", "VDD",
               "BOTTOM", "TOP"]
-CHAN_LOWER = ["SEL", "PRE", "PH", "OFF", "PASS", "GATE", "VDD"]
-CHAN_LINKS = ["OFF", "PASS", "GATE", "VDD"]
+CHAN_LOWER = ["SEL", "PRE", "PH", "OFF", "SHADOW", "PASS", "GATE", "VDD"]
+CHAN_LINKS = ["OFF", "SHADOW", "PASS", "GATE", "VDD"]
 CHAN_WEST = {"upper": ["VIN", "VDD", "VSS"], "lower": ["SEL", "PRE", "PH"]}
+CHAN_UNUSED = ["PRE"]  # ports of the cell that no device takes, drawn as a track stub for their label
 
 
 def place_row(strip, devices):
@@ -368,6 +383,8 @@ def draw_chan(layout, kit):
     for bank, nets in CHAN_WEST.items():
         for net in nets:
             strip.exit(net, bank, "west")
+    for net in CHAN_UNUSED:
+        strip.extra.append(("lower", net, 1.0))
     strip.exit("BUS", "upper", "east")
 
     # BOOST CAPACITOR
