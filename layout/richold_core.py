@@ -35,6 +35,7 @@ WIDTH = {"m1": 0.16, "m2": 0.2, "m3": 0.2, "m4": 0.2, "m5": 0.2, "tm1": 1.64, "t
 
 TRACK = 0.44        # pitch of the M3 tracks in a device strip
 SD_VIA_DROP = 0.05  # S/D via centre below the top of its strip
+LEFT_EDGE = -0.6    # west end of a strip's tracks
 
 
 def um(value):
@@ -94,9 +95,8 @@ class Canvas:
     def label(self, layer, text, x, y):
         self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(pya.Text(text, pya.Trans(um(x), um(y))))
 
-    def place(self, child, x, y, mirror=False):
-        trans = pya.Trans(pya.Trans.M0 if mirror else pya.Trans.R0, um(x), um(y))
-        self.cell.insert(pya.CellInstArray(child.cell_index(), trans))
+    def place(self, child, x, y):
+        self.cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans(um(x), um(y))))
 
 
 # KIT CELLS
@@ -141,7 +141,6 @@ class Strip:
         self.y_lower = -1.0
         self.x = 0.0
         self.points = {}      # (bank, net) -> x of each drop onto its track
-        self.terminals = {}   # device -> list of (net, kind, x1, y1, x2, y2)
         self.wells = {}       # well name -> n-well boxes of its devices
         self.implant = []     # pSD boxes of each run of adjacent PMOS
         self.implant_open = False
@@ -153,9 +152,6 @@ class Strip:
         if bank == "upper":
             return self.y_upper + self.upper[net] * TRACK
         return self.y_lower - self.lower[net] * TRACK
-
-    def left_edge(self):
-        return -0.6
 
     def advance(self, kind, gap):
         if self.last is not None:
@@ -181,7 +177,7 @@ class Strip:
         gates = sorted(self.kit.shapes(pcell, "poly"), key=lambda box: box.left)
         terminals = []
 
-        # S/D: a widened M1 patch with a via at the top of each strip, M2 up
+        # SOURCES AND DRAINS
         for index, strip in enumerate(strips):
             net = s if index % 2 == 0 else d
             x1, _, x2, y2 = microns(strip)
@@ -194,7 +190,7 @@ class Strip:
                 self.riser(xc, y2 - SD_VIA_DROP, self.track_y("upper", net))
                 self.connect("upper", net, xc)
 
-        # gate: poly bar below the fingers, one contact and via in its middle
+        # GATE PAD
         left = x0 + min(box.left for box in gates) / 1000
         right = x0 + max(box.right for box in gates) / 1000
         xg = (left + right) / 2
@@ -220,7 +216,6 @@ class Strip:
                 self.implant.append([box])
             self.join_well(well or body, microns(pcell.bbox_per_layer(self.canvas.layer("nwell"))), x0)
         self.implant_open = kind == "pmos"
-        self.terminals[name] = terminals
         self.x += activ[2] - activ[0]
         return terminals
 
@@ -247,7 +242,6 @@ class Strip:
         if kind == "ntap1":
             self.join_well(well or net, microns(pcell.bbox_per_layer(self.canvas.layer("nwell"))), x0)
         self.x += activ[2] - activ[0]
-        return xc, yc
 
     def join_well(self, well, nwell, x0):
         self.wells.setdefault(well, []).append((x0 + nwell[0], nwell[1], x0 + nwell[2], nwell[3]))
@@ -270,10 +264,8 @@ class Strip:
                             max(box[3] for box in boxes))
 
         # M4 links, at the first upper drop of each net that has both banks
-        link_x = {}
         for net in links:
             x = sorted(self.points[("upper", net)])[0]
-            link_x[net] = x
             yu, yl = self.track_y("upper", net), self.track_y("lower", net)
             self.canvas.wire("m4", x, yu, x, yl, 0.2)
             self.canvas.via("v3", x, yu, "h", "v")
@@ -287,7 +279,7 @@ class Strip:
         for (bank, net), xs in self.points.items():
             xs = list(xs)
             for side in self.exits.get((bank, net), []):
-                xs.append(self.left_edge() if side == "west" else self.right)
+                xs.append(LEFT_EDGE if side == "west" else self.right)
             x1, x2 = min(xs) - 0.145, max(xs) + 0.145
             y = self.track_y(bank, net)
             row = (bank, self.upper[net] if bank == "upper" else self.lower[net])
@@ -298,7 +290,6 @@ class Strip:
             self.canvas.box("m3", x1, y - 0.1, x2, y + 0.1)
             ends[(bank, net)] = (x1, x2, y)
         self.ends = ends
-        self.link_x = link_x
         return ends
 
     @property
@@ -552,7 +543,9 @@ def draw_hold(layout, kit):
 # CAPACITOR ARRAY
 # Trim units, top row first: F fixed, 5 to 0 the coded bits, d a dummy tied
 # to VSS. Bit 5 takes the even squares with bit 4 and the fixed array the odd
-# ones with bits 3 to 0, and every bit is point-symmetric about bit 0.
+# ones with bits 3 to 0, and every bit is point-symmetric about bit 0. The
+# four spare places are the corners, since a dummy inside the array would
+# sit under the X strip and take X on its top plate.
 TRIM_MAP = """
 d F 5 F 5 4 5 F 5 F d
 F 5 F 5 3 5 3 5 F 5 F
@@ -657,9 +650,9 @@ def draw_array(layout, kit):
 
     # X OVER THE TRIM UNITS
     # One TopMetal1 strip a column, 1.64 um wide over the units and 1.9 um
-    # where a TopMetal2 stripe lands, so every unit sees the same metal.
+    # where a TopMetal2 stripe lands. Every unit but the four next to the
+    # corner dummies sees the same metal above it.
     stripes = [cy(0) - PITCH_Y / 2] + [cy(row) + PITCH_Y / 2 for row in range(1, rows - 1, 2)]
-    landings = []
     for column in range(columns):
         active = [row for row in range(rows) if grid[(row, column)] != "d"]
         if active[0] == 0:
@@ -677,7 +670,6 @@ def draw_array(layout, kit):
                 canvas.box("tm1", cx(column) - 0.95, low, cx(column) + 0.95, high)
             if y - 0.95 >= y1 and y + 0.95 <= y2:
                 canvas.via("tv2", cx(column), y)
-                landings.append((cx(column), y))
 
     # BOTTOM PLATES
     # Each plate drops through a via in its centre to an M4 stub, and then to
@@ -703,7 +695,6 @@ def draw_array(layout, kit):
 
     canvas.frame = frame
     canvas.stripes = stripes
-    canvas.landings = landings
     canvas.collectors = collectors
     canvas.reach = reach
     canvas.gaps_x = gaps_x
