@@ -79,3 +79,30 @@ Each note gives what failed, the cause and the fix, in the order met.
 - Stray `name = value` lines from `meas` were read as figures.
   Cause: sign-off reads every such line of a bench's output.
   Fix: `meas` output goes to a file and only figures are echoed.
+
+## Core layout (richold_core)
+
+- Every placed block failed DRC with off-grid Activ, GatPoly, Cont and metal.
+  Cause: cell offsets such as the ring pitch of 14.7125 um and half the driver strip's width fell off the kit's 5 nm grid.
+  Fix: offsets are snapped to the grid, and the script stops on any coordinate off it.
+- M5.f between the VSS frame of the trim array and the Ch plates.
+  Cause: both are wider than 5 um over a long run, which needs 0.6 um of space, and they were 0.5 um apart.
+  Fix: 0.8 um between them.
+- TM2.a at the ends of the TopMetal2 stripes.
+  Cause: the 1.9 um TopVia2 pads stuck out past stripes that ended on the via centre.
+  Fix: the stripes run 1 um past the side columns of Ch.
+- pSD.b notches between neighbouring PMOS of the redrawn channel cell.
+  Cause: the pSD drawn over each gate pad was cut to each device, and devices of different widths left notches under 0.31 um.
+  Fix: one pSD region covers each run of adjacent PMOS.
+- Dummy trim units could not sit inside the array.
+  Cause: a unit under an X strip takes X on its top plate, so a dummy there is either a real X to VSS capacitor, which the schematic does not have, or a Metal5 plate on X beside the bit plates.
+  Fix: the array has its four spare places at its corners, which join the VSS dummy ring.
+- The core bench first read bus A 1.68 mV off its source at tt.
+  Cause: it sampled A at the middle of PH1E's falling edge, where the edge couples through S_az into X and through Ch into A.
+  Fix: A is read 1 ns before PH1E starts to fall (0.32 uV at tt, extracted).
+- Coupling of 0.43 fF from OUT onto X, against a target of 0.1 fF.
+  Cause: the facing drain and source strips of S_az, 4 um long in the kit's PCell. The via patch on the drain, since removed, added 0.02 fF. The wiring adds less than 0.03 fF.
+  Not fixed. It adds 0.43 fF to Ch in hold, a gain error of 1.4e-4.
+- The trim units carry 0.26 to 0.29 fF each from their bit plate onto X, which raises the extracted trim step at tt to 0.441 mV (0.394 mV from the schematic in the same deck), above the 0.4 mV limit.
+  Cause: the fringe of each plate's Metal5 edges under the TopMetal1 that contacts the unit. A single unit with only the PCell's TopMetal1 already extracts 0.10 fF, and a strip the TopMetal1 rules allow 0.17 fF. Pads with TopVia2 to TopMetal2 in place of strips gave 0.20 fF against 0.23 fF in a small test array, and a wider column pitch hardly changes it.
+  Not fixed in the layout. Ch has to be sized against the extracted unit (about 12% larger for 0.394 mV) once the core replaces the schematic in the trim bench.
