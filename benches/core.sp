@@ -3,16 +3,18 @@ richold_core bench: channel 0 tracks steps of 0.5 V up and down onto bus A
 .param slot=1562.5n
 
 * SUPPLY AND REFERENCE
-VDD VDD 0 PWL(0 0 5n {vdd})
+* Full supply from t = 0 with the channels idle and S_az closed, so the
+* operating point is a defined track state.
+VDD VDD 0 {vdd}
 VREFS REFS 0 0.55
 RREF REFS VREF 200
 
 * PHASES
-* Each slot tracks first: PH1E and PH1 rise 10 ns in, PH1E falls at the
-* sampling instant 780 ns in, PH1 3 ns later and PH2 rises 4 ns after
-* that until 5 ns into the next slot.
-VPH1E PH1ES 0 PULSE(0 {vdd} 9n 2n 2n 769n {slot})
-VPH1 PH1S 0 PULSE(0 {vdd} 9n 2n 2n 772n {slot})
+* Each slot tracks first: PH1E falls at the sampling instant 780 ns in,
+* PH1 3 ns later, and PH2 rises 4 ns after that until 5 ns into the next
+* slot. PH1E and PH1 rise again 10 ns into the next slot.
+VPH1E PH1ES 0 PULSE({vdd} 0 780n 2n 2n 789.5n {slot})
+VPH1 PH1S 0 PULSE({vdd} 0 783n 2n 2n 786.5n {slot})
 VPH2 PH2S 0 PULSE(0 {vdd} 786n 2n 2n 782.5n {slot})
 RPH1E PH1ES PH1E 300
 RPH1 PH1S PH1 300
@@ -33,6 +35,10 @@ RSEL16 0 SEL16 300
 * the hold before
 VSRC SRC 0 PWL(0 0.3 {2*slot+790n} 0.3 {2*slot+792n} 0.8 {3*slot+790n} 0.8 {3*slot+792n} 0.3)
 RSRC SRC VIN0 5k
+
+* INITIAL STATE
+* Bus A sees only off switches and Ch, so it starts at the input level.
+.ic v(A)=0.3
 
 * OTA OUTPUT
 VOUT OUTS 0 0.55
