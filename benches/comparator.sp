@@ -6,25 +6,21 @@ IBIAS vdd ibias 5u
 XBIAS ibias nbias vdd 0 richold_bias
 
 * TIMING
-.param tslot=1562.5n tfirst=1562.5n tramp=10n tpulse=30n
-.param nlevel=17
-.param tswap={tfirst + (nlevel - 0.5)*tslot}
-.param startlo=-20m steplo=2.5m starthi=-20m stephi=2.5m
+.param tslot=1562.5n tfirst=1562.5n tramp=10n tpulse=30n tread=770n
+.param ndecision=9 span=40m kickspan=2.5m
+.param tswap={tfirst + (ndecision - 0.5)*tslot}
 .csparam tslot=tslot
 .csparam tfirst=tfirst
-.csparam nlevel=nlevel
-.csparam startlo=startlo
-.csparam steplo=steplo
-.csparam starthi=starthi
-.csparam stephi=stephi
+.csparam tramp=tramp
+.csparam tread=tread
+.csparam ndecision=ndecision
+.csparam span=span
+.csparam kickspan=kickspan
 .csparam supply=vdd
 
 * STAIRCASE
-* one level a slot, nlevel slots with SWAP low and then nlevel with SWAP
-* high. Each level ramps in at mid-slot, where the held value would move.
-.func level(j) {j < nlevel ? startlo + steplo*j : starthi + stephi*(j - nlevel)}
-.func phase(t) {(t - tfirst + tslot/2)/tslot}
-BSTAIR stair 0 V = 0.55 + level(max(floor(phase(time)) - 1, 0)) + (level(max(floor(phase(time)), 0)) - level(max(floor(phase(time)) - 1, 0))) * min(max((phase(time) - floor(phase(time)))*tslot/tramp, 0), 1)
+* the control section rewrites this PWL before every decision
+VSTAIR stair 0 pwl(0 0.55 1u 0.55)
 RSTAIR stair stair_in 5k
 
 * OUT FROM THE OTA FOLLOWER
@@ -47,116 +43,163 @@ RSWAP swap_source swap 1k
 XCOMP inp inn swap en strobe nbias comp vdd 0 richold_comp
 XCLOAD comp 0 cap_cmim w=2.55u l=2.55u
 
-* First-order gear because PSP stops with timestep too small at a strobe
-* edge in a few mismatch samples with the default second order. The
-* project's vntol of 1e-7 stalled one of 30 samples here, so this bench
-* keeps the default.
-.options method=gear maxord=1 reltol=1e-4 vntol=1e-6
+* The project's vntol of 1e-7 stopped one of 30 mismatch samples with
+* timestep too small at node IBIAS on a STROBE edge, so this bench keeps
+* the default.
+.options vntol=1e-6
 
 .control
 set num_threads=1
 save v(inp) v(inn) v(comp)
 
 * SEARCH STATE
-let count = 2*nlevel
+let count = 2*ndecision
 let tstop = tfirst + (count - 1)*tslot + 800n
-let positive = vector(count)*0
-let negative = vector(count)*0
+let level = vector(count)*0
 let decision = vector(count)*0
-let kick = 0
+let stair = vector(6*count - 2)*0
+let low = vector(2)*0 - span/2
+let high = vector(2)*0 + span/2
+let lowslot = vector(2)*0 - 1
+let highslot = vector(2)*0 - 1
 let failed = 0
 
-* COARSE AND FINE PASS
-* the fine pass spans 1.5 coarse steps around each crossing that the
-* coarse pass found, and keeps the mismatch sample across the reset
-let pass = 0
-while pass lt 2
-  tran 50n $&tstop
-
-  * DECISIONS
-  * inputs are read 1 ns before STROBE rises, COMP 770 ns after it
-  let k = 0
-  while k lt count
-    let tbefore = tfirst + k*tslot - 1n
-    let tafter = tfirst + k*tslot + 100n
-    let tread = tfirst + k*tslot + 770n
-    let vpos = 1e9
-    let vneg = 1e9
-    let vcomp = 1e9
-    meas tran vpos find v(inp) at=$&tbefore > /dev/null
-    meas tran vneg find v(inn) at=$&tbefore > /dev/null
-    meas tran vcomp find v(comp) at=$&tread > /dev/null
-    if vpos gt 1e8 or vneg gt 1e8 or vcomp gt 1e8
-      let failed = 1
-    end
-    let positive[k] = vpos
-    let negative[k] = vneg
-    let decision[k] = vcomp gt supply/2
-
-    * KICK
-    if pass = 1
-      let posmax = 1e9
-      let posmin = 1e9
-      let negmax = 1e9
-      let negmin = 1e9
-      meas tran posmax max v(inp) from=$&tbefore to=$&tafter > /dev/null
-      meas tran posmin min v(inp) from=$&tbefore to=$&tafter > /dev/null
-      meas tran negmax max v(inn) from=$&tbefore to=$&tafter > /dev/null
-      meas tran negmin min v(inn) from=$&tbefore to=$&tafter > /dev/null
-      if posmax gt 1e8 or posmin gt 1e8 or negmax gt 1e8 or negmin gt 1e8
-        let failed = 1
-      end
-      let kick = max(kick, max(abs(posmax - vpos), abs(posmin - vpos)))
-      let kick = max(kick, max(abs(negmax - vneg), abs(negmin - vneg)))
-    end
-    let k = k + 1
+* SUCCESSIVE APPROXIMATION
+* one transient, paused before each level ramp, ndecision slots with SWAP
+* low and then ndecision with SWAP high
+let k = 0
+while k lt count
+  let state = 0
+  if k ge ndecision
+    let state = 1
+  end
+  let trial = (low[state] + high[state])/2
+  let j = k
+  while j lt count
+    let level[j] = trial
+    let j = j + 1
   end
 
-  * UNSWAPPED THRESHOLD
-  * COMP rises once INP passes INN, and must be low at the first level
-  * and high at the last
-  let first = -1
-  let k = nlevel - 1
-  while k ge 0
-    if decision[k] = 1
-      let first = k
+  * STAIRCASE POINTS
+  * each level ramps in at mid-slot and has a corner at the read time,
+  * so the pause lands exactly there; points already passed never change
+  let stair[0] = 0
+  let stair[1] = 0.55 + level[0]
+  let j = 0
+  while j lt count
+    if j gt 0
+      let stair[6*j - 2] = tfirst + (j - 0.5)*tslot
+      let stair[6*j - 1] = 0.55 + level[j - 1]
+      let stair[6*j] = tfirst + (j - 0.5)*tslot + tramp
+      let stair[6*j + 1] = 0.55 + level[j]
     end
-    let k = k - 1
+    let stair[6*j + 2] = tfirst + j*tslot + tread
+    let stair[6*j + 3] = 0.55 + level[j]
+    let j = j + 1
   end
-  if first lt 1 or decision[nlevel - 1] = 0
+  alter @vstair[pwl] = stair
+
+  * RUN TO THE DECISION
+  * COMP is read 770 ns after STROBE rises. The save list goes with the
+  * first delete, which no longer matters once the transient has started.
+  let tnext = tfirst + k*tslot + tread - 1n
+  if k gt 0
+    delete all
+  end
+  stop when time ge $&tnext
+  if k = 0
+    tran 50n $&tstop 0 200n
+  else
+    resume
+  end
+  let now = time[length(time) - 1]
+  if now lt tnext or now gt tnext + 2n
     let failed = 1
-    let first = 1
   end
-  let unswapped = (positive[first - 1] + positive[first])/2 - (negative[first - 1] + negative[first])/2
-  let lostart = startlo + steplo*(first - 1.25)
-  let lostep = 1.5*steplo/(nlevel - 1)
+  let decision[k] = v(comp)[length(time) - 1] gt supply/2
 
-  * SWAPPED THRESHOLD
-  * COMP falls once INP passes INN
-  let first = -1
-  let k = count - 1
-  while k ge nlevel
-    if decision[k] = 0
-      let first = k
-    end
-    let k = k - 1
+  * HALVE THE INTERVAL
+  * unswapped, COMP goes high above the threshold, and swapped it goes low
+  let above = decision[k]
+  if state = 1
+    let above = 1 - decision[k]
   end
-  if first lt nlevel + 1 or decision[count - 1] = 1
+  if above = 1
+    let high[state] = trial
+    let highslot[state] = k
+  else
+    let low[state] = trial
+    let lowslot[state] = k
+  end
+  let k = k + 1
+end
+
+delete all
+resume
+if time[length(time) - 1] lt tstop - 1n
+  let failed = 1
+end
+
+* INPUTS AND KICK
+* inputs are read 1 ns before STROBE rises
+let positive = vector(count)*0
+let negative = vector(count)*0
+let kickslot = vector(count)*0
+let k = 0
+while k lt count
+  let tbefore = tfirst + k*tslot - 1n
+  let tafter = tfirst + k*tslot + 100n
+  let vpos = 1e9
+  let vneg = 1e9
+  let posmax = 1e9
+  let posmin = 1e9
+  let negmax = 1e9
+  let negmin = 1e9
+  meas tran vpos find v(inp) at=$&tbefore > /dev/null
+  meas tran vneg find v(inn) at=$&tbefore > /dev/null
+  meas tran posmax max v(inp) from=$&tbefore to=$&tafter > /dev/null
+  meas tran posmin min v(inp) from=$&tbefore to=$&tafter > /dev/null
+  meas tran negmax max v(inn) from=$&tbefore to=$&tafter > /dev/null
+  meas tran negmin min v(inn) from=$&tbefore to=$&tafter > /dev/null
+  if vpos gt 1e8 or vneg gt 1e8 or posmax gt 1e8 or posmin gt 1e8 or negmax gt 1e8 or negmin gt 1e8
     let failed = 1
-    let first = nlevel + 1
   end
-  let swapped = (positive[first - 1] + positive[first])/2 - (negative[first - 1] + negative[first])/2
-  let histart = starthi + stephi*(first - nlevel - 1.25)
-  let histep = 1.5*stephi/(nlevel - 1)
+  let positive[k] = vpos
+  let negative[k] = vneg
+  let kickslot[k] = max(max(abs(posmax - vpos), abs(posmin - vpos)), max(abs(negmax - vneg), abs(negmin - vneg)))
+  let k = k + 1
+end
 
-  if pass = 0
-    alterparam startlo = $&lostart
-    alterparam steplo = $&lostep
-    alterparam starthi = $&histart
-    alterparam stephi = $&histep
-    reset
+* THRESHOLDS
+* each lies between the inputs of its state's last decision below and
+* last decision above, and a range end that was never tested fails
+let unswapped = 0
+let swapped = 0
+if lowslot[0] lt 0 or highslot[0] lt 0 or lowslot[1] lt 0 or highslot[1] lt 0
+  let failed = 1
+else
+  let difference = positive - negative
+  if difference[lowslot[0]] ge difference[highslot[0]] or difference[lowslot[1]] ge difference[highslot[1]]
+    let failed = 1
   end
-  let pass = pass + 1
+  let unswapped = (difference[lowslot[0]] + difference[highslot[0]])/2
+  let swapped = (difference[lowslot[1]] + difference[highslot[1]])/2
+end
+
+* KICK NEAR THRESHOLD
+* the kick grows by a few uV for every mV of overdrive, so only the
+* decisions within kickspan of their threshold count
+let kick = 0
+let k = 0
+while k lt count
+  let threshold = unswapped
+  if k ge ndecision
+    let threshold = swapped
+  end
+  if abs(positive[k] - negative[k] - threshold) le kickspan
+    let kick = max(kick, kickslot[k])
+  end
+  let k = k + 1
 end
 
 * FIGURES
@@ -168,7 +211,7 @@ if failed = 0
   echo "threshold_avg_mv = $&average"
   echo "kick_mv = $&kick"
 else
-  echo "error: comparator threshold not found within the staircase"
+  echo "error: comparator threshold not found"
 end
 .endc
 
