@@ -34,7 +34,9 @@ RREF vref_source inn 200
 * CONTROLS
 VSTROBE strobe_source 0 pulse(0 {vdd} {tfirst} 2n 2n {tpulse} {tslot})
 RSTROBE strobe_source strobe 500
-VEN en_source 0 pwl(0 0 100n 0 102n {vdd})
+* EN is high from the start, because with EN low the preamplifier gates
+* float and the operating point falls back to a transient one
+VEN en_source 0 {vdd}
 REN en_source en 1k
 VSWAP swap_source 0 pwl(0 0 {tswap} 0 {tswap + 2n} {vdd})
 RSWAP swap_source swap 1k

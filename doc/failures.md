@@ -91,6 +91,18 @@ Each note gives what failed, the cause and the fix, in the order met.
 - Once the project moved to vntol = 1e-7, one of the 30 comparator samples (seed 28) stopped with "timestep too small" at node IBIAS.
   Cause: the tighter vntol together with first-order gear in this bench.
   Fix: the comparator bench keeps the default vntol of 1e-6, the setting under which all 30 samples had run.
+- The staircase bench cost about 60 s of CPU a run, 34 runs in CI.
+  Cause: two passes of 34 slots, with about 20 000 time points each (41% rejected) under first-order gear. The strobe edges, not the staircase corners, take most of them.
+  Fix: a successive approximation of 9 decisions a swap state in one transient, paused before each level ramp, at 19 slots instead of 70.
+- The staircase bench's thresholds were up to 0.04 mV off and its kick 3 to 4% low, against a run at reltol 1e-6.
+  Cause: first-order gear at reltol 1e-4.
+  Fix: second-order gear at the project's reltol of 1e-5, which agrees with reltol 1e-6 within 0.1 uV on four seeds.
+- With second-order gear and the project's vntol of 1e-7, seed 13 stopped with "timestep too small" at node IBIAS on a STROBE edge.
+  Cause: the same vntol hazard as seed 28 above.
+  Fix: vntol stays at 1e-6 in this bench. All 30 samples and the four corners then ran.
+- At reltol 1e-5 the operating point failed gmin and source stepping and fell back to a transient one.
+  Cause: with EN low the swap pair is open, so PRE_P and PRE_N float.
+  Fix: EN is high from the start of the bench, and gmin stepping then converges.
 
 ## Trim bench
 
