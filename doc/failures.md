@@ -96,7 +96,7 @@ Each note gives what failed, the cause and the fix, in the order met.
   Fix: a successive approximation of 9 decisions a swap state in one transient, paused before each level ramp, at 19 slots instead of 70.
 - The staircase bench's thresholds were up to 0.04 mV off and its kick 3 to 4% low, against a run at reltol 1e-6.
   Cause: first-order gear at reltol 1e-4.
-  Fix: second-order gear at the project's reltol of 1e-5, which agrees with reltol 1e-6 within 0.1 uV on four seeds.
+  Fix: second-order gear at the project's reltol of 1e-5, which agrees with reltol 1e-6 within 0.1 uV in threshold and 2 uV in kick on four seeds.
 - With second-order gear and the project's vntol of 1e-7, seed 13 stopped with "timestep too small" at node IBIAS on a STROBE edge.
   Cause: the same vntol hazard as seed 28 above.
   Fix: vntol stays at 1e-6 in this bench. All 30 samples and the four corners then ran.
