@@ -319,7 +319,9 @@ CHAN_DEVICES = [
     ("tap", "ptap1", "VSS", None),
     ("XMNH", "nmos", 0.3, 0.13, 1, "OFF", "PH", "STACK", "VSS", None),
     ("XMNS", "nmos", 0.3, 0.13, 1, "STACK", "SEL", "VSS", "VSS", None),
-    ("XMRB", "nmos", 0.3, 0.13, 1, "BOTTOM", "OFF", "VSS", "VSS", None),
+    ("XMRS", "nmos", 0.3, 0.13, 1, "SINK", "SEL", "VSS", "VSS", None),
+    ("XMRP", "nmos", 0.3, 0.13, 1, "SINK", "PRE", "VSS", "VSS", None),
+    ("XMRB", "nmos", 0.3, 0.13, 1, "BOTTOM", "OFF", "SINK", "VSS", None),
     ("XMCL", "nmos", 0.3, 0.13, 1, "CLAMP", "OFF", "VSS", "VSS", None),
     ("XMCC", "nmos", 0.6, 0.13, 1, "GATE", "VDD", "CLAMP", "VSS", None),
     ("XMSL", "nmos", 0.15, 0.13, 1, "SCLAMP", "OFF", "VSS", "VSS", None),
@@ -333,12 +335,11 @@ CHAN_DEVICES = [
     ("tap", "ptap1", "VSS", None),
 ]
 CHAN_BOOST = (11.0, 11.0)  # XCB, TOP over BOTTOM
-CHAN_UPPER = ["VSS", "VIN", "BUS", "STACK CHAIN", "CLAMP SCLAMP", "OFF", "SHADOW", "PASS", "GATE", "VDD",
+CHAN_UPPER = ["VSS", "VIN", "BUS", "STACK SINK CHAIN", "CLAMP SCLAMP", "OFF", "SHADOW", "PASS", "GATE", "VDD",
               "BOTTOM", "TOP"]
 CHAN_LOWER = ["SEL", "PRE", "PH", "OFF", "SHADOW", "PASS", "GATE", "VDD"]
 CHAN_LINKS = ["OFF", "SHADOW", "PASS", "GATE", "VDD"]
 CHAN_WEST = {"upper": ["VIN", "VDD", "VSS"], "lower": ["SEL", "PRE", "PH"]}
-CHAN_UNUSED = ["PRE"]  # ports of the cell that no device takes, drawn as a track stub for their label
 
 
 def place_row(strip, devices):
@@ -374,8 +375,6 @@ def draw_chan(layout, kit):
     for bank, nets in CHAN_WEST.items():
         for net in nets:
             strip.exit(net, bank, "west")
-    for net in CHAN_UNUSED:
-        strip.extra.append(("lower", net, 1.0))
     strip.exit("BUS", "upper", "east")
 
     # BOOST CAPACITOR
