@@ -33,22 +33,23 @@ RC5 C5S CODE5 1k
 XBIAS IBIAS NBIAS VDD 0 richold_bias
 XPHASE CLK 0 PH1 PH1E PH2 STROBE VDD 0 richold_phase
 
-* REFERENCE CHANNEL AND S_FB
-XCHREF VREF A VDD VDD PH1 VDD 0 richold_chan_wired
-XFB OUT A VDD VDD PH2 VDD 0 richold_chan_wired
+* CORE
+* The reference channel tracks in every slot and channel 0 stays idle,
+* with its input at mid-scale through the source resistance.
+VIN0S VIN0S 0 0.55
+RIN0 VIN0S VIN0 5k
+XCORE A X OUT VIN0 VREF 0 0 VDD VDD PH1 PH1E PH2 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD 0
++ richold_core
 
-* HOLD, TRIM, OTA
-XHOLD A X OUT PH1E VDD 0 richold_hold
-XTRIM X CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 PH2 VREF VDD 0 richold_trim
+* S_FB AND OTA
+XFB OUT A VDD VDD PH2 VDD 0 richold_chan_wired
 XOTA VREF X OUT NBIAS VDD 0 richold_ota
 
 * WIRE LOADS
-XWA A 0 cap_cmim w=10u l=10u
+* A, X and PH1E are wired inside the core, whose extraction carries them.
 XWO OUT 0 cap_cmim w=5.7u l=5.7u
-XWX X 0 cap_cmim w=2.5u l=2.5u
 XWP1 PH1 0 cap_cmim w=8u l=8u
 XWP2 PH2 0 cap_cmim w=4u l=4u
-XWPE PH1E 0 cap_cmim w=2.5u l=2.5u
 
 * SAR LOAD
 .include sar_load.inc

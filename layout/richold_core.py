@@ -563,9 +563,8 @@ DUMMY_ROW = 4.10      # centre of the top and bottom dummy rows from the last ac
 PLATE = UNIT + 1.2    # Metal5 plate, 0.6 um beyond the MIM
 SLOTS = [-0.82, -0.41, 0.0, 0.41, 0.82]  # M3 tracks under a column, all below its plates
 BIT_NETS = {"F": "BF", "5": "B5", "4": "B4", "3": "B3", "2": "B2", "1": "B1", "0": "B0"}
-CH_UNIT = 11.17       # XCH0 to XCH15
+CH_UNIT = 11.82       # XCH0 to XCH15
 CH_PLATE = CH_UNIT + 1.2
-CH_TOPMETAL = 10.08   # TopMetal1 that the PCell draws inside each Ch unit
 
 
 def trim_grid():
@@ -720,7 +719,8 @@ def draw_core(layout, kit):
     ch = kit.get("cmim", w=f"{CH_UNIT}u", l=f"{CH_UNIT}u")
     for i, j in places:
         top.place(ch, ring_x[i] - CH_UNIT / 2, ring_y[j] - CH_UNIT / 2)
-    inset = CH_TOPMETAL / 2
+    topmetal = microns(ch.bbox_per_layer(top.layer("tm1")))
+    inset = (topmetal[2] - topmetal[0]) / 2
     for i, j in places:
         for di, dj in ((1, 0), (0, 1)):
             if (i + di, j + dj) not in places or (di and j not in (0, 4)) or (dj and i not in (0, 4)):

@@ -2,24 +2,26 @@
 .subckt richold_hold A X OUT PH1E VDD VSS
 
 * HOLD CAPACITOR
-* 16 units of 11.17 um square make 3.02 pF with their edges, which with the
-* 2.17 fF trim unit at VREF = 0.55 V gives a 0.394 mV step; X is the top plate
-XCH0  X A cap_cmim w=11.17u l=11.17u
-XCH1  X A cap_cmim w=11.17u l=11.17u
-XCH2  X A cap_cmim w=11.17u l=11.17u
-XCH3  X A cap_cmim w=11.17u l=11.17u
-XCH4  X A cap_cmim w=11.17u l=11.17u
-XCH5  X A cap_cmim w=11.17u l=11.17u
-XCH6  X A cap_cmim w=11.17u l=11.17u
-XCH7  X A cap_cmim w=11.17u l=11.17u
-XCH8  X A cap_cmim w=11.17u l=11.17u
-XCH9  X A cap_cmim w=11.17u l=11.17u
-XCH10 X A cap_cmim w=11.17u l=11.17u
-XCH11 X A cap_cmim w=11.17u l=11.17u
-XCH12 X A cap_cmim w=11.17u l=11.17u
-XCH13 X A cap_cmim w=11.17u l=11.17u
-XCH14 X A cap_cmim w=11.17u l=11.17u
-XCH15 X A cap_cmim w=11.17u l=11.17u
+* 16 units of 11.82 um square make 3.38 pF with their edges. Each drawn
+* trim unit adds about 0.27 fF of fringe onto X to its 2.17 fF, so the step
+* is 0.394 mV at VREF = 0.55 V on the extracted core and only about 0.35 mV
+* with the schematic trim array. X is the top plate.
+XCH0  X A cap_cmim w=11.82u l=11.82u
+XCH1  X A cap_cmim w=11.82u l=11.82u
+XCH2  X A cap_cmim w=11.82u l=11.82u
+XCH3  X A cap_cmim w=11.82u l=11.82u
+XCH4  X A cap_cmim w=11.82u l=11.82u
+XCH5  X A cap_cmim w=11.82u l=11.82u
+XCH6  X A cap_cmim w=11.82u l=11.82u
+XCH7  X A cap_cmim w=11.82u l=11.82u
+XCH8  X A cap_cmim w=11.82u l=11.82u
+XCH9  X A cap_cmim w=11.82u l=11.82u
+XCH10 X A cap_cmim w=11.82u l=11.82u
+XCH11 X A cap_cmim w=11.82u l=11.82u
+XCH12 X A cap_cmim w=11.82u l=11.82u
+XCH13 X A cap_cmim w=11.82u l=11.82u
+XCH14 X A cap_cmim w=11.82u l=11.82u
+XCH15 X A cap_cmim w=11.82u l=11.82u
 
 * BOTTOM-PLATE SWITCH S_AZ
 * X always sits at VREF plus offset, so an NMOS serves; 4 um keeps it near

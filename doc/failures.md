@@ -135,4 +135,7 @@ Each note gives what failed, the cause and the fix, in the order met.
   Not fixed. It adds 0.43 fF to Ch in hold, a gain error of 1.4e-4.
 - The trim units carry 0.26 to 0.29 fF each from their bit plate onto X, which raises the extracted trim step at tt to 0.441 mV (0.394 mV from the schematic in the same deck), above the 0.4 mV limit.
   Cause: the fringe of each plate's Metal5 edges under the TopMetal1 that contacts the unit. A single unit with only the PCell's TopMetal1 already extracts 0.10 fF, and a strip the TopMetal1 rules allow 0.17 fF. Pads with TopVia2 to TopMetal2 in place of strips gave 0.20 fF against 0.23 fF in a small test array, and a wider column pitch hardly changes it.
-  Not fixed in the layout. Ch has to be sized against the extracted unit (about 12% larger for 0.394 mV) once the core replaces the schematic in the trim bench.
+  Fix: the trim bench now simulates the extracted core, and the Ch units went from 11.17 to 11.82 um, which puts the mean step at 0.394 mV at tt. The schematic trim array against the new Ch gives about 0.35 mV.
+- The largest trim step at ff_hot is 0.406 mV on the extracted core, above the 0.4 mV limit, while tt, ss_cold and ss_hot pass (range 12.04 mV at ss_cold).
+  Cause: the MIM area term follows the cap corner and the fringe does not. About 19% of a drawn trim unit (0.18 fF of edge and 0.27 fF of fringe) stays fixed, against under 2% of Ch, so the step moves by +1.9% at bcs and -1.6% at wcs. The bit plates near the centre of the array also carry more fringe (0.30 fF a unit for bits 0 and 1, 0.27 fF for bit 5), so the largest step is 1% above the mean. Together the largest step at ff_hot stands 4.6% above the mean step of the upper reach at ss_cold, and the two rows leave 3.3% (0.4 mV against 12 mV over 31 steps), so no size of Ch meets both.
+  Not fixed. Equal fringe on every unit would still leave a spread of 3.5%, and 0.401 mV at ff_hot with the mean step at 0.394 mV at tt. With equal fringe, about 120 fF of fixed wiring capacitance from X to A would bring ff_hot to 0.400 mV with no margin.
