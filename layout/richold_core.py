@@ -319,7 +319,9 @@ CHAN_DEVICES = [
     ("tap", "ptap1", "VSS", None),
     ("XMNH", "nmos", 0.3, 0.13, 1, "OFF", "PH", "STACK", "VSS", None),
     ("XMNS", "nmos", 0.3, 0.13, 1, "STACK", "SEL", "VSS", "VSS", None),
-    ("XMRB", "nmos", 0.3, 0.13, 1, "BOTTOM", "OFF", "VSS", "VSS", None),
+    ("XMRS", "nmos", 0.3, 0.13, 1, "SINK", "SEL", "VSS", "VSS", None),
+    ("XMRP", "nmos", 0.3, 0.13, 1, "SINK", "PRE", "VSS", "VSS", None),
+    ("XMRB", "nmos", 0.3, 0.13, 1, "BOTTOM", "OFF", "SINK", "VSS", None),
     ("XMCL", "nmos", 0.3, 0.13, 1, "CLAMP", "OFF", "VSS", "VSS", None),
     ("XMCC", "nmos", 0.6, 0.13, 1, "GATE", "VDD", "CLAMP", "VSS", None),
     ("XMSL", "nmos", 0.15, 0.13, 1, "SCLAMP", "OFF", "VSS", "VSS", None),
@@ -333,12 +335,11 @@ CHAN_DEVICES = [
     ("tap", "ptap1", "VSS", None),
 ]
 CHAN_BOOST = (11.0, 11.0)  # XCB, TOP over BOTTOM
-CHAN_UPPER = ["VSS", "VIN", "BUS", "STACK CHAIN", "CLAMP SCLAMP", "OFF", "SHADOW", "PASS", "GATE", "VDD",
+CHAN_UPPER = ["VSS", "VIN", "BUS", "STACK SINK CHAIN", "CLAMP SCLAMP", "OFF", "SHADOW", "PASS", "GATE", "VDD",
               "BOTTOM", "TOP"]
 CHAN_LOWER = ["SEL", "PRE", "PH", "OFF", "SHADOW", "PASS", "GATE", "VDD"]
 CHAN_LINKS = ["OFF", "SHADOW", "PASS", "GATE", "VDD"]
 CHAN_WEST = {"upper": ["VIN", "VDD", "VSS"], "lower": ["SEL", "PRE", "PH"]}
-CHAN_UNUSED = ["PRE"]  # ports of the cell that no device takes, drawn as a track stub for their label
 
 
 def place_row(strip, devices):
@@ -374,8 +375,6 @@ def draw_chan(layout, kit):
     for bank, nets in CHAN_WEST.items():
         for net in nets:
             strip.exit(net, bank, "west")
-    for net in CHAN_UNUSED:
-        strip.extra.append(("lower", net, 1.0))
     strip.exit("BUS", "upper", "east")
 
     # BOOST CAPACITOR
@@ -564,9 +563,8 @@ DUMMY_ROW = 4.10      # centre of the top and bottom dummy rows from the last ac
 PLATE = UNIT + 1.2    # Metal5 plate, 0.6 um beyond the MIM
 SLOTS = [-0.82, -0.41, 0.0, 0.41, 0.82]  # M3 tracks under a column, all below its plates
 BIT_NETS = {"F": "BF", "5": "B5", "4": "B4", "3": "B3", "2": "B2", "1": "B1", "0": "B0"}
-CH_UNIT = 11.17       # XCH0 to XCH15
+CH_UNIT = 11.82       # XCH0 to XCH15
 CH_PLATE = CH_UNIT + 1.2
-CH_TOPMETAL = 10.08   # TopMetal1 that the PCell draws inside each Ch unit
 
 
 def trim_grid():
@@ -721,7 +719,8 @@ def draw_core(layout, kit):
     ch = kit.get("cmim", w=f"{CH_UNIT}u", l=f"{CH_UNIT}u")
     for i, j in places:
         top.place(ch, ring_x[i] - CH_UNIT / 2, ring_y[j] - CH_UNIT / 2)
-    inset = CH_TOPMETAL / 2
+    topmetal = microns(ch.bbox_per_layer(top.layer("tm1")))
+    inset = (topmetal[2] - topmetal[0]) / 2
     for i, j in places:
         for di, dj in ((1, 0), (0, 1)):
             if (i + di, j + dj) not in places or (di and j not in (0, 4)) or (dj and i not in (0, 4)):
