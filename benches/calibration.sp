@@ -51,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(clk) v(out) v(vref) v(cal_done) v(chan3) v(chan2) v(chan1) v(chan0) v(rst_n) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7) v(src8) v(src9) v(src10) v(src11) v(src12) v(src13) v(src14) v(src15)
-tran 10n 44921.88n
+tran 10n 44921.88n 0 20n uic
 wrdata calibration.txt v(clk) v(out) v(vref) v(cal_done) v(chan3) v(chan2) v(chan1) v(chan0) v(rst_n) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7) v(src8) v(src9) v(src10) v(src11) v(src12) v(src13) v(src14) v(src15)
 .endc
 .end

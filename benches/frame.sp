@@ -46,7 +46,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(clk) v(out) v(cal_done) v(chan3) v(chan2) v(chan1) v(chan0) v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7) v(src8) v(src9) v(src10) v(src11) v(src12) v(src13) v(src14) v(src15) i(vdd)
-tran 10n 43125.00n
+tran 10n 43125.00n 0 20n uic
 meas tran iavg avg i(vdd) from=10937.50n to=35937.50n >> measures.log
 let idd_ua = -iavg*1e6
 echo "idd_ua = $&idd_ua"

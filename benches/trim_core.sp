@@ -1,5 +1,4 @@
 * TIMING
-* CLK is low (hold) for the first half slot and rises at (n + 0.5) slots.
 * Slots 0 to 2 warm up at code 0, and slot 3 + c holds code c.
 .param slot=1562.5n
 
@@ -10,8 +9,7 @@ RREF REFS VREF 200
 IBIAS VDD IBIAS 5u
 
 * CLOCK
-VCLK CLKS 0 PULSE(0 {vdd} {slot/2-1n} 2n 2n {slot/2-2n} {slot})
-RCLK CLKS CLK 50
+.include clock.inc
 
 * TRIM CODE
 * Bit k is a square wave of 2^k slots high that rises at (2.75 + 2^k) slots,
@@ -56,9 +54,4 @@ XWP2 PH2 0 cap_cmim w=4u l=4u
 VSARC SARC 0 PULSE(0 {vdd} 11n 2n 2n {slot/2-14n} {slot})
 XSAR OUT SARC VDD VDD 0 sar_load
 
-* SOLVER
-* The header's reltol of 1e-4 stops the run with a timestep too small at
-* VREF, just after a clock edge, at ss_cold and ff_hot. These tolerances
-* carry every corner through for about 1.5 times the CPU time.
-.options reltol=1e-5 vntol=1e-7
-.tran 1n 103925n 0 10n
+.tran 1n 103925n 0 20n uic

@@ -9,9 +9,7 @@ RREF REFS VREF 200
 IBIAS VDD IBIAS 5u
 
 * CLOCK
-* CLK is low (hold) for the first half slot and rises at (n + 0.5) slots
-VCLK CLKS 0 PULSE(0 {vdd} {slot/2-1n} 2n 2n {slot/2-2n} {slot})
-RCLK CLKS CLK 50
+.include clock.inc
 
 * INPUTS THROUGH 5 KOHM
 RS0 SRC0 VIN0 5k

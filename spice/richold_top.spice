@@ -7,8 +7,12 @@
 XBIAS IBIAS NBIAS VDD VSS richold_bias
 XPHASE CLK CMPEN PH1 PH1E PH2 STROBE VDD VSS richold_phase
 
+* CORE
+* Ch, the trim array, S_az, the reference channel and channel 0, drawn
+XCORE A X OUT VIN0 VREF SEL0 PRE0 SEL16 PRE16 PH1 PH1E PH2 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ VDD VSS richold_core
+
 * CHANNELS
-XCH0 VIN0 A SEL0 PRE0 PH1 VDD VSS richold_chan_wired
 XCH1 VIN1 A SEL1 PRE1 PH1 VDD VSS richold_chan_wired
 XCH2 VIN2 A SEL2 PRE2 PH1 VDD VSS richold_chan_wired
 XCH3 VIN3 A SEL3 PRE3 PH1 VDD VSS richold_chan_wired
@@ -24,22 +28,20 @@ XCH12 VIN12 A SEL12 PRE12 PH1 VDD VSS richold_chan_wired
 XCH13 VIN13 A SEL13 PRE13 PH1 VDD VSS richold_chan_wired
 XCH14 VIN14 A SEL14 PRE14 PH1 VDD VSS richold_chan_wired
 XCH15 VIN15 A SEL15 PRE15 PH1 VDD VSS richold_chan_wired
-XCHREF VREF A SEL16 PRE16 PH1 VDD VSS richold_chan_wired
 
 * FLIP-AROUND SWITCH
 XFB OUT A VDD VDD PH2 VDD VSS richold_chan_wired
 
-* HOLD, TRIM, OTA, COMPARATOR
-XHOLD A X OUT PH1E VDD VSS richold_hold
-XTRIM X TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PH2 VREF VDD VSS richold_trim
+* OTA AND COMPARATOR
 XOTA VREF X OUT NBIAS VDD VSS richold_ota
 XCOMP OUT VREF SWAP CMPEN STROBE NBIAS COMP VDD VSS richold_comp
 
 * WIRE LOADS
-* estimates before layout: bus A spans 18 channel cells, PH1 reaches 17
-XWA A VSS cap_cmim w=10u l=10u
+* estimates outside the core: bus A to the other 15 channels and S_fb,
+* PH1 to 15 channel cells; X, and bus A inside the core, come from its
+* extraction
+XWA A VSS cap_cmim w=9.4u l=9.4u
 XWO OUT VSS cap_cmim w=5.7u l=5.7u
-XWX X VSS cap_cmim w=2.5u l=2.5u
 XWP1 PH1 VSS cap_cmim w=8u l=8u
 XWP2 PH2 VSS cap_cmim w=4u l=4u
 XWPE PH1E VSS cap_cmim w=2.5u l=2.5u
