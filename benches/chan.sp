@@ -78,7 +78,7 @@ RL3 P3BUS L3S 25k
 * at mid-scale instead, as S_fb leaves it.
 .ic v(BUS)=0.55
 
-.options method=gear reltol=1e-5 vntol=1e-7
+.options method=gear reltol=1e-5 trtol=7 vntol=1e-7
 
 .control
 set num_threads=1

@@ -45,10 +45,11 @@ RSWAP swap_source swap 1k
 XCOMP inp inn swap en strobe nbias comp vdd 0 richold_comp
 XCLOAD comp 0 cap_cmim w=2.55u l=2.55u
 
-* The project's vntol of 1e-7 stopped one of 30 mismatch samples with
-* timestep too small at node IBIAS on a STROBE edge, so this bench keeps
-* the default.
-.options vntol=1e-6
+* A block bench keeps reltol 1e-5 and the usual truncation control, under
+* which the thresholds agree with reltol 1e-6 within 0.1 uV. A vntol of
+* 1e-7 stopped one of 30 mismatch samples with timestep too small at node
+* IBIAS on a STROBE edge, so vntol stays at its default.
+.options reltol=1e-5 trtol=7 vntol=1e-6
 
 .control
 set num_threads=1

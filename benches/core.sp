@@ -57,7 +57,7 @@ RC0 0 CODE0 1k
 XCORE A X OUT VIN0 VREF SEL0 PRE0 SEL16 PRE16 PH1 PH1E PH2 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + VDD 0 richold_core
 
-.options method=gear reltol=1e-5 vntol=1e-7
+.options method=gear reltol=1e-5 trtol=7 vntol=1e-7
 
 .control
 set num_threads=1

@@ -3,6 +3,8 @@ richold phase generator: event order at both CLK edges
 .param slot=1562.5n
 
 VDD VDD 0 {vdd}
+
+.options reltol=1e-5 trtol=7
 VCLK CLKS 0 PULSE(0 {vdd} {slot/2-1n} 2n 2n {slot/2-2n} {slot})
 RCLK CLKS CLK 50
 VCAL CALEN 0 {vdd}
