@@ -80,6 +80,21 @@ Each note gives what failed, the cause and the fix, in the order met.
   Cause: `$isunknown` on a concatenation misreports in this Icarus build.
   Fix: the check uses the reduction `^{...} === 1'bx` instead.
 
+## Whole-circuit simulation
+
+- With reltol 1e-4 and `set xtrtol=7` the frame bench stopped at 2.35 us, 4 ns after a rising CLK edge, and the trim bench (no XSPICE device) stopped 5 ns after a falling edge at ss_cold with "trouble with node vref".
+  Cause: the channel cell's turn-off drove TOP's well and BOTTOM's junctions forward (design review D1). A static SAR gate drive, a smooth form of its `?:` source and a larger iteration limit did not move the stop.
+  Fix: the new turn-off order. The frame at tt then ran through at these tolerances, but the trim bench still stopped at ss_hot, 6 to 9 ns after a rising edge.
+- The remaining stops moved with every small change of the circuit (a Schmitt trigger after the hold-extension delay, one finger for the OTA input pair, a 50 Ohm reference, a decoupling capacitor on VREF) and with trapezoidal integration, trtol 3, rshunt, cshunt and KLU.
+  Cause: `set ngdebug` showed "node vref is nan". A floating-point trap in the model evaluation found the reference channel's GATE, TOP, BOTTOM, PASS and SHADOW at -75 to +55 V in one Newton iterate, while every other node was normal. The boost capacitor and its nodes float for a moment in each switching transition, with a few fF to ground, and a Newton iteration across such a moment with a step of 2 to 3.5 ns diverged. The kit's PSP model has no voltage limiting, so the iterate reached about 1e6 V, where the model returns NaN. ngspice then retried every smaller step from that NaN, down to 1.25e-20 s. VREF is only the first node that the convergence check names.
+  Fix: the bench clock has breakpoints every 1 ns from 3 to 24 ns after each edge, which keeps the step at 1 ns or less while the phases switch the bootstrapped cells, at every corner. The step ceiling is 20 ns elsewhere, because with 50 ns the frame stopped once 169 ns into a hold.
+- The whole-circuit benches fell back to a transient operating point.
+  Cause: they start with the supply at 0 V, where no device conducts and gmin and source stepping fail.
+  Fix: they start with `uic` from every node at 0 V, which is the power-up that the supply ramp describes, and have no operating point.
+- A whole-circuit slot cost about 10 s of CPU at reltol 1e-4 with xtrtol 7, and 15 to 20 s at the earlier reltol 1e-5.
+  Cause: the truncation control. The edges take about 400 points of a slot, and reltol also sets how closely Newton converges (0.05 mV at 0.5 V for 1e-4).
+  Fix: reltol stays at 1e-4 and trtol and xtrtol go to 20. The frame at tt moved by 1 uV of error_mv against xtrtol 7.
+
 ## Comparator (richold_comp)
 
 - Hysteresis of 0.56 mV between a rising and a falling staircase.
