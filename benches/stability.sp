@@ -10,9 +10,51 @@ richold OTA loop gain, track and hold
 .param vinject=1 iinject=0
 .param vboost={0.94*vdd}
 
+* IDLE SWITCHES ON BUS A
+* off main switches of the channels that do not track, each input behind
+* its own 5 kOhm
+.subckt idle_switch A VSS
+VIN IN VSS 0.55
+RIN IN CHIN 5k
+XMS CHIN VSS A VSS sg13_lv_nmos w=2u l=0.13u ng=2
+.ends idle_switch
+
+.subckt idle_bus A VSS
+XI0 A VSS idle_switch
+XI1 A VSS idle_switch
+XI2 A VSS idle_switch
+XI3 A VSS idle_switch
+XI4 A VSS idle_switch
+XI5 A VSS idle_switch
+XI6 A VSS idle_switch
+XI7 A VSS idle_switch
+XI8 A VSS idle_switch
+XI9 A VSS idle_switch
+XI10 A VSS idle_switch
+XI11 A VSS idle_switch
+XI12 A VSS idle_switch
+XI13 A VSS idle_switch
+XI14 A VSS idle_switch
+XI15 A VSS idle_switch
+.ends idle_bus
+
+* COMPARATOR LOAD
+* The heavy cases have the comparator enabled, as during calibration. An
+* idle comparator adds only the junctions of its open swap pair, a few fF,
+* and is left out of the light cases, because its released preamplifier
+* gates and stack nodes have no DC path and the operating point would then
+* fall back to a transient start. The nodeset picks one state of the SR
+* latch, which the search would otherwise have to settle.
+.subckt comparator_load OUT VREF NBIAS VDD VSS
+VEN ENSRC VSS {vdd}
+REN ENSRC EN 1k
+XCOMP OUT VREF VSS EN VSS NBIAS COMP VDD VSS richold_comp
+.nodeset v(xcomp.comp)=0 v(xcomp.comp_b)={vdd}
+.ends comparator_load
+
 * TRACK LOOP
 * The DAC is off OUT and reset to VREF, and the channel drives bus A.
-.subckt track_loop CHIN VREF OUT VDD VSS
+.subckt track_loop CHIN VREF OUT NBIAS VDD VSS
 IBIAS VDD IB 5u
 XBIAS IB NBIAS VDD VSS richold_bias
 VREFS VREFSRC VSS 0.55
@@ -24,19 +66,23 @@ VPH1E PH1ESRC VSS {vdd}
 RPH1E PH1ESRC PH1E 1k
 XHOLD A X OUT PH1E VDD VSS richold_hold
 XTRIM X VDD VSS VSS VSS VSS VSS VSS VREF VDD VSS richold_trim
-XCX X VSS cap_cmim w=8.1u l=8.1u      ; X wiring estimate, 0.1 pF
-XCA A VSS cap_cmim w=14.1u l=14.1u    ; idle switches and bus wiring, 0.3 pF
 VBOOST GATE CHIN {vboost}
 XMCH CHIN GATE A VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XMFB OUT VSS A VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XCO OUT VSS cap_cmim w=18.2u l=18.2u  ; OUT wiring and switches, 0.5 pF
+XIDLE A VSS idle_bus
 XDAC OUT VREF VSS VDD VDD VSS sar_load_static
+XWA A VSS cap_cmim w=10u l=10u
+XWO OUT VSS cap_cmim w=5.7u l=5.7u
+XWX X VSS cap_cmim w=2.5u l=2.5u
 .ends track_loop
 
 * HOLD LOOP
-* X has no DC path in hold. A noiseless 1 GOhm ties it to OUT shifted by
-* the held level, which sets the operating point and acts below 60 Hz only.
-.subckt hold_loop OUT VREF VDD VSS params: vhold=0.55
+* X has no DC path in hold. A 1 GH inductor ties it to OUT shifted by the
+* held level. Unlike a large resistor it holds X there against the gate
+* leakage of the input pair, which is nanoamperes while the operating point
+* is searched with the output at a rail, and with X it resonates near
+* 3 kHz, below the sweep.
+.subckt hold_loop OUT VREF NBIAS VDD VSS params: vhold=0.55 connect=0
 IBIAS VDD IB 5u
 XBIAS IB NBIAS VDD VSS richold_bias
 VREFS VREFSRC VSS 0.55
@@ -44,23 +90,35 @@ RREF VREFSRC VREF 200
 XOTA VREF INN OUT NBIAS VDD VSS richold_ota
 VPROBE X INN dc 0 ac {vinject}
 IPROBE VSS X dc 0 ac {iinject}
-RDC X LEVEL 1G noisy=0
+LDC X LEVEL 1e9
 VLEVEL LEVEL OUT {0.55-vhold}
 VPH1E PH1ESRC VSS 0
 RPH1E PH1ESRC PH1E 1k
 XHOLD A X OUT PH1E VDD VSS richold_hold
 XTRIM X VDD VSS VSS VSS VSS VSS VDD VREF VDD VSS richold_trim
-XCX X VSS cap_cmim w=8.1u l=8.1u      ; X wiring estimate, 0.1 pF
-XCA A VSS cap_cmim w=14.1u l=14.1u    ; idle switches and bus wiring, 0.3 pF
 VCHIN CHSRC VSS {vhold}
 RCHIN CHSRC CHIN 5k
 XMCH CHIN VSS A VSS sg13_lv_nmos w=2u l=0.13u ng=2
 VBOOST GATE OUT {vboost}
 XMFB OUT GATE A VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XCO OUT VSS cap_cmim w=18.2u l=18.2u  ; OUT wiring and switches, 0.5 pF
+XIDLE A VSS idle_bus
+VCON CONSRC VSS {connect*vdd}
+RCON CONSRC CONNECT 1k
+VCONB CONBSRC VSS {(1-connect)*vdd}
+RCONB CONBSRC CONNECTB 1k
+XDAC OUT VREF CONNECT CONNECTB VDD VSS sar_load_static
+XWA A VSS cap_cmim w=10u l=10u
+XWO OUT VSS cap_cmim w=5.7u l=5.7u
+XWX X VSS cap_cmim w=2.5u l=2.5u
 .ends hold_loop
 
 .include $ROOT/benches/sar_load_static.inc
+
+* A shunt of 100 GOhm on every node conditions the search for the
+* operating point at ss_cold, where the comparator's weakly held stack
+* nodes otherwise send it to the transient start. It moves no phase margin
+* by more than 0.05 deg.
+.options rshunt=1e11
 
 VDD vdd 0 {vdd}
 
@@ -69,20 +127,19 @@ VDD vdd 0 {vdd}
 * heavy: the reference channel on the 200 Ohm VREF, comparator enabled
 VIN1 in1 0 0.55
 RIN1 in1 chin1 5k
-XTRACK_LIGHT chin1 vref1 out1 vdd 0 track_loop
-XTRACK_HEAVY vref2 vref2 out2 vdd 0 track_loop
-XCMP2 out2 0 cap_cmim w=8.1u l=8.1u   ; comparator input estimate, 0.1 pF
+XTRACK_LIGHT chin1 vref1 out1 nbias1 vdd 0 track_loop
+XTRACK_HEAVY vref2 vref2 out2 nbias2 vdd 0 track_loop
+XCMP2 out2 vref2 nbias2 vdd 0 comparator_load
 
 * HOLD CASES
-* light: no DAC, heavy: DAC and comparator, each at both ends of the range
-XHOLD_LIGHT_LOW out3 vref3 vdd 0 hold_loop vhold=0.3
-XHOLD_LIGHT_HIGH out4 vref4 vdd 0 hold_loop vhold=0.8
-XHOLD_HEAVY_LOW out5 vref5 vdd 0 hold_loop vhold=0.3
-XDAC5 out5 vref5 vdd 0 vdd 0 sar_load_static
-XCMP5 out5 0 cap_cmim w=8.1u l=8.1u
-XHOLD_HEAVY_HIGH out6 vref6 vdd 0 hold_loop vhold=0.8
-XDAC6 out6 vref6 vdd 0 vdd 0 sar_load_static
-XCMP6 out6 0 cap_cmim w=8.1u l=8.1u
+* light: DAC off and comparator idle, heavy: DAC on and comparator
+* enabled, each at both ends of the range
+XHOLD_LIGHT_LOW out3 vref3 nbias3 vdd 0 hold_loop vhold=0.3 connect=0
+XHOLD_LIGHT_HIGH out4 vref4 nbias4 vdd 0 hold_loop vhold=0.8 connect=0
+XHOLD_HEAVY_LOW out5 vref5 nbias5 vdd 0 hold_loop vhold=0.3 connect=1
+XCMP5 out5 vref5 nbias5 vdd 0 comparator_load
+XHOLD_HEAVY_HIGH out6 vref6 nbias6 vdd 0 hold_loop vhold=0.8 connect=1
+XCMP6 out6 vref6 nbias6 vdd 0 comparator_load
 
 .control
 set num_threads=1
@@ -90,6 +147,7 @@ save v(xtrack_light.x) v(xtrack_heavy.x) v(xhold_light_low.x) v(xhold_light_high
 save v(xhold_heavy_low.x) v(xhold_heavy_high.x)
 save i(v.xtrack_light.vprobe) i(v.xtrack_heavy.vprobe) i(v.xhold_light_low.vprobe)
 save i(v.xhold_light_high.vprobe) i(v.xhold_heavy_low.vprobe) i(v.xhold_heavy_high.vprobe)
+save v(out1) v(out2) v(out3) v(out4) v(out5) v(out6)
 ac dec 40 10k 1g
 alterparam vinject=0
 alterparam iinject=1
@@ -127,8 +185,38 @@ foreach loop track_light track_heavy hold_light_low hold_light_high hold_heavy_l
   if crossover_mhz < 0
     echo "loop $loop never crosses unity gain"
   end
+
+  * GAIN MARGIN AND SECOND CROSSING
+  * The gain margin is read where the phase margin falls through zero
+  * above the crossover. Where it never does below 1 GHz, the attenuation
+  * at the lowest phase margin is printed instead. A loop gain that comes
+  * back above unity after the crossover fails the phase margin.
+  let gain_margin = -1
+  let lowest_phase = 1000
+  let rises = 0
+  let crossed = 0
+  let index = index + 1
+  while index < points - 1
+    if gain_db[index + 1] >= 0
+      let rises = 1
+    end
+    if crossed = 0 and gain_phase[index] < lowest_phase
+      let lowest_phase = gain_phase[index]
+      let gain_margin = -gain_db[index]
+    end
+    if crossed = 0 and gain_phase[index] >= 0 and gain_phase[index + 1] < 0
+      let gain_margin = -gain_db[index]
+      let crossed = 1
+    end
+    let index = index + 1
+  end
+  if rises > 0
+    echo "loop $loop rises above unity again after its crossover"
+    let margin = -1
+  end
   echo "pm_{$loop}_deg = $&margin"
   echo "ugf_{$loop}_mhz = $&crossover_mhz"
+  echo "gm_{$loop}_db = $&gain_margin"
   if margin < pm_deg
     let pm_deg = margin
   end
