@@ -3,9 +3,10 @@ richold OTA open-loop DC gain at the ends of the output range
 * The OTA is loaded as in hold: S_fb and Ch back to its inverting input,
 * the trim array on X and the DAC connected. The idle comparator is left
 * out, because it adds only a few fF and its released nodes have no DC
-* path. A slow servo of the bench drives the inverting input so that OUT
-* sits at the held level, and the gain is read at 1 Hz, where the servo
-* has a loop gain of about 1e-4. S_fb is a device of the size of the richold_chan
+* path. A 1 GH inductor and a level source close the loop at DC only, so
+* that OUT sits at the held level, and the test signal enters through 1 F.
+* The gain is read at 1 Hz, where the inductor leaves a loop gain under
+* 1e-6. S_fb is a device of the size of the richold_chan
 * main switch with its gate held 0.94 vdd above OUT, the on state that
 * its boost capacitor gives.
 
@@ -20,13 +21,11 @@ VREFS VREFSRC VSS 0.55
 RREF VREFSRC VREF 200
 XOTA VREF X OUT NBIAS VDD VSS richold_ota
 
-* SERVO
-* at most 0.1 V of correction, a time constant of 1e9 s
-BERROR ERROR VSS V = 0.1*tanh(1000*(V(OUT) - {vhold}))
-RSERVO ERROR SLOW 1G noisy=0
-CSERVO SLOW VSS 1
-BDRIVE DRIVE VSS V = V(VREF) + V(SLOW)
-VTEST X DRIVE dc 0 ac 1
+* DC FEEDBACK AND TEST SIGNAL
+LDC X LEVEL 1e9
+VLEVEL LEVEL OUT {0.55-vhold}
+VTEST TEST VSS dc 0 ac 1
+CTEST TEST X 1
 
 * HOLD LOAD
 VPH1E PH1ESRC VSS 0
@@ -61,19 +60,19 @@ if branch_high_ua < branch_ua
   let branch_ua = branch_high_ua
 end
 
-* An output off its level by more than 5 mV means that the servo ran out
-* of range, so the gains below would not be those of the held levels.
+* OUT differs from its level by the offset of the OTA, a few mV. More than
+* 20 mV means a wrong operating point, and the gains then fail.
 let level_low_mv = (v(out_low) - 0.3)*1e3
 let level_high_mv = (v(out_high) - 0.8)*1e3
 
 ac lin 1 1 1
 let gain_low_db = db(v(out_low)/(v(xlow.x) - v(xlow.vref)))
 let gain_high_db = db(v(out_high)/(v(xhigh.x) - v(xhigh.vref)))
-if abs(op1.level_low_mv) > 5
+if abs(op1.level_low_mv) > 20
   echo "OUT is $&op1.level_low_mv mV off 0.3 V"
   let gain_low_db = 0
 end
-if abs(op1.level_high_mv) > 5
+if abs(op1.level_high_mv) > 20
   echo "OUT is $&op1.level_high_mv mV off 0.8 V"
   let gain_high_db = 0
 end
@@ -82,5 +81,7 @@ echo "gain_high_db = $&gain_high_db"
 echo "branch_low_ua = $&op1.branch_low_ua"
 echo "branch_high_ua = $&op1.branch_high_ua"
 echo "branch_ua = $&op1.branch_ua"
+echo "offset_low_mv = $&op1.level_low_mv"
+echo "offset_high_mv = $&op1.level_high_mv"
 .endc
 .end

@@ -37,6 +37,27 @@ Each note gives what failed, the cause and the fix, in the order met.
 - Track-loop phase margin of 34 degrees at ss_cold.
   Cause: S_az (1/0.13 um) has 35 kOhm at ss and 0 C with only 0.59 V of gate drive, and that resistance against Ch sits inside the track loop.
   Fix: S_az widened to 4 um and its dummy to 2 um.
+- Output branch of 1.9 uA at tt and 1.4 uA at ss_hot, with a mismatch sigma of 0.41 uA, and 57 dB of gain at OUT = 0.8 V at ss_hot.
+  Cause: the branch was the difference of 15.65 uA of folding current and half the pair current, and VBP came from two NBIAS units in weak inversion.
+  Fix: VBP from a quarter-size replica of one half of the input stage, so that the branch is set by unit counts and device ratios. It now carries 4.2 to 4.9 uA over the corners.
+- With a 4.2 uA branch the gain fell to 62 to 64 dB at 85 C, at OUT = 0.3 V and at OUT = 0.8 V.
+  Cause: two NMOS devices in 0.3 V leave each about 4.5 thermal voltages at 85 C, and the kit NMOS has a cascode gain of 20 to 30 there. On the PMOS side the folding source carried the branch plus half the pair current.
+  Fix: a PMOS-input booster on the NMOS cascode, and bleed sources that feed the pair drains, so the folding sources carry 6.4 uA instead of 16.
+- Phase margin of 17 deg in hold after the PMOS cascodes went to 84/4 um for gain.
+  Cause: their gate capacitance sat on the folding nodes and put a pole near 8 MHz.
+  Fix: cascodes back to 20/1 um. The gain comes from the bleed sources instead.
+- A PMOS of 36 um in one finger carried a seventh of the current of the same width in four fingers.
+  Cause: the model is out of its range for fingers wider than about 20 um.
+  Fix: fingers of at most 11 um, and every replica uses the finger width of the device that it copies.
+- Held-output noise estimate of 114 uV at ff_hot once the bleed sources were added.
+  Cause: they shared VBP with the folding sources and ran at gm/Id 14.
+  Fix: their own gate bias VBL, at gm/Id 4 with 0.6 V across them. The estimate is 107 uV.
+- A first replica could rest with no current.
+  Cause: VCN came from VBP through a PMOS, and the replica's input cascode is gated by VCN, so VBP high, VCN low and the replica off held each other.
+  Fix: VCN is fed from VBL, which the NBIAS units always bias.
+- The stability and noise benches found their operating point only through ngspice's transient start, and the hold loops came out with OUT at VDD.
+  Cause: X was tied to its level through 1 GOhm, and the input pair's gate leakage of a few nA while the search had OUT at a rail held a second solution with X at 0.12 V. The idle comparator's released preamplifier gates and stack nodes and its SR latch made the search fail as well.
+  Fix: a 1 GH inductor for the DC level of X, the idle comparator left out of the light loads, a nodeset on the latch of the enabled comparator and a 100 GOhm shunt on every node of the stability bench. A shunt of 1 GOhm was tried and rejected, because it moved the branch current by 3% and the gain by 5 dB.
 
 ## Control logic and co-simulation
 
