@@ -40,7 +40,7 @@ XMKP FOLDP VCN DRAINP VSS sg13_lv_nmos w=4u l=0.5u ng=2 ; small, it loads the fo
 XMKN FOLDN VCN DRAINN VSS sg13_lv_nmos w=4u l=0.5u ng=2
 
 * FOLDING SOURCES
-XMSP FOLDP VBP VDD VDD sg13_lv_pmos w=88u l=4u ng=8 ; 6.4 uA, saturated at 0.14 V, long L for output resistance
+XMSP FOLDP VBP VDD VDD sg13_lv_pmos w=88u l=4u ng=8 ; 6.4 uA in weak inversion for 0.17 V of headroom, long L for output resistance
 XMSN FOLDN VBP VDD VDD sg13_lv_pmos w=88u l=4u ng=8
 
 * PMOS CASCODES

@@ -58,6 +58,9 @@ Each note gives what failed, the cause and the fix, in the order met.
 - The stability and noise benches found their operating point only through ngspice's transient start, and the hold loops came out with OUT at VDD.
   Cause: X was tied to its level through 1 GOhm, and the input pair's gate leakage of a few nA while the search had OUT at a rail held a second solution with X at 0.12 V. The idle comparator's released preamplifier gates and stack nodes and its SR latch made the search fail as well.
   Fix: a 1 GH inductor for the DC level of X, the idle comparator left out of the light loads, a nodeset on the latch of the enabled comparator and a 100 GOhm shunt on every node of the stability bench. A shunt of 1 GOhm was tried and rejected, because it moved the branch current by 3% and the gain by 5 dB.
+- The OTA bench read a dead operating point (0.003 uA in the output branch) in one of 30 mismatch samples.
+  Cause: its first cut held OUT with a behavioural servo of 1e9 s, and when the search fell back to the transient start the servo could not move.
+  Fix: OUT is held by a 1 GH inductor and a level source, the same DC path as X in the stability bench, and the test signal enters through 1 F.
 
 ## Control logic and co-simulation
 
