@@ -37,7 +37,7 @@ VTRIM3 TRIM3 0 0
 VTRIM2 TRIM2 0 0
 VTRIM1 TRIM1 0 0
 VTRIM0 TRIM0 0 0
-VDONE CAL_DONE 0 {vdd}
+VDONE CAL_DONE 0 PWL(0 0 {1.25*slot} 0 {1.25*slot+2n} {vdd})
 VCMPEN CMPEN 0 0
 VSWAP SWAP 0 0
 VCHAN3 CHAN3 0 0
