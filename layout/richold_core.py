@@ -541,29 +541,30 @@ def draw_hold(layout, kit):
 
 # CAPACITOR ARRAY
 # Trim units, top row first: F fixed, 5 to 0 the coded bits, d a dummy tied
-# to VSS. Bit 5 takes the even squares with bit 4 and the fixed array the odd
-# ones with bits 3 to 0, and every bit is point-symmetric about bit 0. The
-# four spare places are the corners, since a dummy inside the array would
-# sit under the X strip and take X on its top plate.
+# to VSS. The fixed array takes the outer ring, so every coded unit has
+# X-covered units on all sides and the same fringe onto X. Bit 5 takes the
+# odd squares of the inner block, bit 4 the odd rows of the odd columns, and
+# every bit is point-symmetric about bit 0. The four corners are dummies.
 TRIM_MAP = """
-d F 5 F 5 4 5 F 5 F d
-F 5 F 5 3 5 3 5 F 5 F
-5 F 4 F 4 3 4 F 4 F 5
-F 5 F 5 2 5 1 4 F 5 F
-4 3 5 2 4 0 4 2 5 3 4
-F 5 F 4 1 5 2 5 F 5 F
-5 F 4 F 4 3 4 F 4 F 5
-F 5 F 5 3 5 3 5 F 5 F
-d F 5 F 5 4 5 F 5 F d
+d F F F F F F F F F d
+F 5 4 5 4 5 4 5 4 5 F
+F 3 5 3 5 1 5 3 5 3 F
+F 5 4 5 4 5 4 5 4 5 F
+F 2 5 2 5 0 5 2 5 2 F
+F 5 4 5 4 5 4 5 4 5 F
+F 3 5 3 5 1 5 3 5 3 F
+F 5 4 5 4 5 4 5 4 5 F
+d F F F F F F F F F d
 """
 UNIT = 1.15           # XC*_* and XCF*, 1.15 um square
 PITCH_X = 3.54        # 1.9 um of TopMetal1 over a column and 1.64 um between columns
 PITCH_Y = 3.28        # TopMetal1 pads of the dummy row stay 1.64 um from the strips
 DUMMY_ROW = 4.10      # centre of the top and bottom dummy rows from the last active row
 PLATE = UNIT + 1.2    # Metal5 plate, 0.6 um beyond the MIM
+STRIP = 1.9           # TopMetal1 over a column, wide enough for TopVia2 everywhere
 SLOTS = [-0.82, -0.41, 0.0, 0.41, 0.82]  # M3 tracks under a column, all below its plates
 BIT_NETS = {"F": "BF", "5": "B5", "4": "B4", "3": "B3", "2": "B2", "1": "B1", "0": "B0"}
-CH_UNIT = 11.82       # XCH0 to XCH15
+CH_UNIT = 10.66       # XCH0 to XCH15
 CH_PLATE = CH_UNIT + 1.2
 
 
@@ -603,35 +604,33 @@ def draw_array(layout, kit):
         canvas.place(unit, cx(column) - UNIT / 2, cy(row) - UNIT / 2)
 
     # VSS FRAME
-    # Metal5 under the dummy ring, Metal4 lids over every gap between plates
-    # and TopMetal1 over the dummies; the bit wiring below stays covered.
+    # Metal5 under the dummy ring up to 0.3 um from the outer plates, and
+    # Metal4 lids that close every gap between plates, so the bit wiring
+    # below sees no opening towards X.
     frame = (cx(-1) - 1.5, cy(-1) - 2.2, cx(columns) + 1.5, cy(rows) + 2.2)
-    inner = (cx(0) - half - (PITCH_X - PLATE), cy(-1) + half, cx(columns - 1) + half + (PITCH_X - PLATE),
-             cy(rows) - half)
+    inner = (cx(0) - half - 0.3, cy(0) - half - 0.3, cx(columns - 1) + half + 0.3, cy(rows - 1) + half + 0.3)
     canvas.box("m5", frame[0], frame[1], inner[0], frame[3])
     canvas.box("m5", inner[2], frame[1], frame[2], frame[3])
     canvas.box("m5", frame[0], frame[1], frame[2], inner[1])
     canvas.box("m5", frame[0], inner[3], frame[2], frame[3])
     for row, column in inner_dummies:
         toward = -1 if column == 0 else 1
-        canvas.box("m5", cx(column), cy(row) - half, cx(column) + toward * (PITCH_X + half), cy(row) + half)
+        canvas.box("m5", cx(column), cy(row) - half, cx(column) + toward * (half + 0.3), cy(row) + half)
         toward = -1 if row == 0 else 1
-        canvas.box("m5", cx(column) - half, cy(row), cx(column) + half, cy(row) + toward * (PITCH_Y + half))
+        canvas.box("m5", cx(column) - half, cy(row), cx(column) + half, cy(row) + toward * (half + 0.3))
 
-    lid = 0.6
-    gaps_y = [cy(row) + PITCH_Y / 2 for row in range(rows - 1)]
-    gaps_x = [cx(column) + PITCH_X / 2 for column in range(-1, columns)]
-    bottom_lid = (cy(0) - half - 1.25, cy(0) - half - 0.25)
-    top_lid = (cy(rows - 1) + half + 0.25, cy(rows - 1) + half + 1.25)
-    for y in gaps_y:
-        canvas.box("m4", inner[0], y - lid / 2, inner[2], y + lid / 2)
-    for y1, y2 in (bottom_lid, top_lid):
+    # The lids reach under the plates on both sides of every gap and keep
+    # 0.24 um from the drops, which come within 0.92 um of a column's centre.
+    lids_y = [(cy(row) + 0.85, cy(row + 1) - 0.89) for row in range(rows - 1)]
+    lids_y += [(cy(0) - 2.585, cy(0) - 0.89), (cy(rows - 1) + 0.85, cy(rows - 1) + 2.585)]
+    lids_x = [(cx(column) + 1.16, cx(column + 1) - 1.16) for column in range(-1, columns)]
+    for y1, y2 in lids_y:
         canvas.box("m4", frame[0] + 0.5, y1, frame[2] - 0.5, y2)
-    for x in gaps_x:
-        canvas.box("m4", x - lid / 2, bottom_lid[0], x + lid / 2, top_lid[1])
+    for x1, x2 in lids_x:
+        canvas.box("m4", x1, lids_y[-2][0], x2, lids_y[-1][1])
     for x in (frame[0] + 0.9, frame[2] - 0.9):
-        for y in (sum(bottom_lid) / 2, sum(top_lid) / 2):
-            canvas.via("v4", x, y, "sq", "sq")
+        for y1, y2 in lids_y[-2:]:
+            canvas.via("v4", x, snap((y1 + y2) / 2, 0.01), "sq", "sq")
 
     ring = 1.64
     for x in (cx(-1), cx(columns)):
@@ -647,9 +646,9 @@ def draw_array(layout, kit):
             canvas.via("tv1", x, cy(row) + PITCH_Y / 2)
 
     # X OVER THE TRIM UNITS
-    # One TopMetal1 strip a column, 1.64 um wide over the units and 1.9 um
-    # where a TopMetal2 stripe lands. Every unit but the four next to the
-    # corner dummies sees the same metal above it.
+    # One TopMetal1 strip of the same width over every column, and a
+    # TopMetal2 stripe over every other row gap, so each unit sees one
+    # stripe on one side and the same metal above it.
     stripes = [cy(0) - PITCH_Y / 2] + [cy(row) + PITCH_Y / 2 for row in range(1, rows - 1, 2)]
     for column in range(columns):
         active = [row for row in range(rows) if grid[(row, column)] != "d"]
@@ -661,17 +660,15 @@ def draw_array(layout, kit):
             y2 = cy(rows - 1) + PITCH_Y / 2
         else:
             y2 = cy(active[-1]) + UNIT / 2 + 0.245
-        canvas.box("tm1", cx(column) - 0.82, y1, cx(column) + 0.82, y2)
+        canvas.box("tm1", cx(column) - STRIP / 2, y1, cx(column) + STRIP / 2, y2)
         for y in stripes:
-            low, high = max(y - 0.95, y1), min(y + 0.95, y2)
-            if high - low >= 0.95:
-                canvas.box("tm1", cx(column) - 0.95, low, cx(column) + 0.95, high)
             if y - 0.95 >= y1 and y + 0.95 <= y2:
                 canvas.via("tv2", cx(column), y)
 
     # BOTTOM PLATES
-    # Each plate drops through a via in its centre to an M4 stub, and then to
-    # its bit's M3 track, which runs down the column to the collectors.
+    # Each plate drops straight onto its bit's M3 track, which runs down the
+    # column to the collectors. Every drop is the same small M4 pad, because
+    # a stub that turns along the plate picks up 1.5 aF more from X.
     collectors = {net: cy(0) - half - 1.75 - index * TRACK
                   for index, net in enumerate(["B5", "BF", "B4", "B3", "B2", "B1", "B0"])}
     reach = {net: [] for net in collectors}
@@ -684,10 +681,10 @@ def draw_array(layout, kit):
             units = [row for row in range(rows) if grid[(row, column)] == name]
             for row in units:
                 y = cy(row)
-                canvas.via("v4", cx(column), y + 0.5, "h", "sq")
-                canvas.path("m4", [(cx(column), y + 0.5), (x, y + 0.5), (x, y - 0.5)], 0.2)
-                canvas.via("v3", x, y - 0.5, "v", "v")
-            canvas.wire("m3", x, cy(units[-1]) - 0.5, x, collectors[net], 0.2)
+                canvas.box("m4", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+                canvas.via("v4", x, y, "v", "sq")
+                canvas.via("v3", x, y, "v", "v")
+            canvas.wire("m3", x, cy(units[-1]), x, collectors[net], 0.2)
             canvas.via("v3", x, collectors[net], "v", "h")
             reach[net].append(x)
 
@@ -695,8 +692,101 @@ def draw_array(layout, kit):
     canvas.stripes = stripes
     canvas.collectors = collectors
     canvas.reach = reach
-    canvas.gaps_x = gaps_x
+    canvas.gaps_x = [cx(column) + PITCH_X / 2 for column in range(-1, columns)]
     return canvas
+
+
+# HOLD CAPACITOR STACK
+# Below the Ch units, X on M4 and M2 lies between plates of A on M5, M3 and
+# M1, and an A guard surrounds X on each of its metals. This capacitance
+# does not follow the MIM corner, and neither does the fringe of the trim
+# units, so the trim step keeps its ratio to Ch over the cap corners.
+STACK_INSET = 0.4     # X plates inside the MIM edge, under the 10 um of M4.f and M2.f
+GUARD_SPACE = 0.3     # X plates to the A guard around them on the same metal
+CH_GAP = 1.6          # least gap between units, room for the X island on M5
+BARE = {(2, 0), (2, 4)}  # no stack: the bit wiring crosses under the first, the second mirrors it
+
+
+class StackOfPlates:
+    """Plates under the Ch units, collected as regions and drawn at the end."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.footprint = pya.Region()
+        self.plates = pya.Region()
+        self.x_plates = pya.Region()
+        self.x_bridges = pya.Region()
+        self.holes = pya.Region()
+        self.units = []
+
+    @staticmethod
+    def rect(x1, y1, x2, y2):
+        return pya.Region(pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+    def add_unit(self, x, y):
+        side = CH_UNIT / 2
+        plate = self.rect(x - side - 0.6, y - side - 0.6, x + side + 0.6, y + side + 0.6)
+        self.footprint += plate
+        self.plates += plate
+        self.x_plates += self.rect(x - side + STACK_INSET, y - side + STACK_INSET, x + side - STACK_INSET,
+                                   y + side - STACK_INSET)
+        self.holes += self.rect(x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        self.units.append((x, y))
+
+    def add_gap(self, x1, y1, x2, y2):
+        """The gap between two stacked units: an X island on M5 under the TopMetal1 bridge."""
+        side = CH_UNIT / 2
+        edge = side + 0.6
+        canvas = self.canvas
+        if y1 == y2:
+            self.footprint += self.rect(x1 + edge, y1 - edge, x2 - edge, y1 + edge)
+            self.x_bridges += self.rect(x1 + side - STACK_INSET, y1 - 1.8, x2 - side + STACK_INSET, y1 + 1.8)
+            xc = snap((x1 + x2) / 2)
+            canvas.box("m5", x1 + edge + 0.3, y1 - 1.8, x2 - edge - 0.3, y1 + 1.8)
+            points = [(xc, y1 + offset) for offset in (-0.84, 0.0, 0.84)]
+            drops = [(xc, y1 + offset) for offset in (-1.26, -0.42, 0.42, 1.26)]
+        else:
+            self.footprint += self.rect(x1 - edge, y1 + edge, x1 + edge, y2 - edge)
+            self.x_bridges += self.rect(x1 - 1.8, y1 + side - STACK_INSET, x1 + 1.8, y2 - side + STACK_INSET)
+            yc = snap((y1 + y2) / 2)
+            canvas.box("m5", x1 - 1.8, y1 + edge + 0.3, x1 + 1.8, y2 - edge - 0.3)
+            points = [(x1 + offset, yc) for offset in (-0.84, 0.0, 0.84)]
+            drops = [(x1 + offset, yc) for offset in (-1.26, -0.42, 0.42, 1.26)]
+        for x, y in points:
+            canvas.via("tv1", x, y)
+        for x, y in drops:
+            canvas.via("v4", x, y, "sq", "sq")
+
+    def draw(self):
+        canvas = self.canvas
+        x4 = (self.x_plates + self.x_bridges).merged()
+        guard4 = self.footprint.merged() - x4.sized(um(GUARD_SPACE))
+        guard2 = self.plates.merged() - self.x_plates.sized(um(GUARD_SPACE))
+        self.region("m4", x4)
+        self.region("m4", guard4)
+        self.region("m2", self.x_plates)
+        self.region("m2", guard2)
+        self.region("m3", self.footprint.merged() - self.holes)
+        self.region("m1", self.footprint)
+
+        # A: via stacks in the guard ring, 0.25 um outside each MIM edge
+        side = CH_UNIT / 2
+        ring = side + 0.25
+        along = [-side + 0.5, -side / 2, side / 2, side - 0.5]
+        for x, y in self.units:
+            points = [(x + t, y + sign * ring) for t in along for sign in (-1, 1)]
+            points += [(x + sign * ring, y + t) for t in along for sign in (-1, 1)]
+            for px, py in points:
+                for kind in ("v1", "v2", "v3", "v4"):
+                    canvas.via(kind, snap(px), snap(py), "sq", "sq")
+
+            # X: M4 plate to M2 plate through an island in the M3 sheet
+            canvas.box("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            canvas.via("v3", x, y, "sq", "sq")
+            canvas.via("v2", x, y, "sq", "sq")
+
+    def region(self, layer, region):
+        self.canvas.cell.shapes(self.canvas.layer(layer)).insert(region)
 
 
 # TOP LEVEL
@@ -708,11 +798,11 @@ def draw_core(layout, kit):
 
     # HOLD CAPACITOR RING
     # Ch's 16 units stand on the ring of a 5 x 5 grid around the trim array,
-    # so their centroid is the array's centre. Their plates and TopMetal1 are
-    # joined along the ring.
+    # so their centroid is the array's centre. Their TopMetal1 is joined
+    # along the ring, and so is the stack of plates below them.
     half = CH_PLATE / 2
-    centre_x = snap(frame[2] + 0.8 + half, 0.01)
-    centre_y = snap(frame[3] + 0.8 + half, 0.01)
+    centre_x = snap(max(frame[2] + 0.8 + half, 2 * (CH_PLATE + CH_GAP)), 0.01)
+    centre_y = snap(max(frame[3] + 0.8 + half, 2 * (CH_PLATE + CH_GAP)), 0.01)
     ring_x = [snap(centre_x * (index - 2) / 2) for index in range(5)]
     ring_y = [snap(centre_y * (index - 2) / 2) for index in range(5)]
     places = [(i, j) for i in range(5) for j in range(5) if i in (0, 4) or j in (0, 4)]
@@ -721,17 +811,27 @@ def draw_core(layout, kit):
         top.place(ch, ring_x[i] - CH_UNIT / 2, ring_y[j] - CH_UNIT / 2)
     topmetal = microns(ch.bbox_per_layer(top.layer("tm1")))
     inset = (topmetal[2] - topmetal[0]) / 2
+    stack = StackOfPlates(top)
+    for i, j in places:
+        if (i, j) not in BARE:
+            stack.add_unit(ring_x[i], ring_y[j])
     for i, j in places:
         for di, dj in ((1, 0), (0, 1)):
             if (i + di, j + dj) not in places or (di and j not in (0, 4)) or (dj and i not in (0, 4)):
                 continue
             x1, y1, x2, y2 = ring_x[i], ring_y[j], ring_x[i + di], ring_y[j + dj]
             if di:
-                top.box("m5", x1 + half - 0.1, y1 - 3.0, x2 - half + 0.1, y1 + 3.0)
                 top.box("tm1", x1 + inset - 0.1, y1 - 2.0, x2 - inset + 0.1, y1 + 2.0)
             else:
-                top.box("m5", x1 - 3.0, y1 + half - 0.1, x1 + 3.0, y2 - half + 0.1)
                 top.box("tm1", x1 - 2.0, y1 + inset - 0.1, x1 + 2.0, y2 - inset + 0.1)
+            if (i, j) in BARE or (i + di, j + dj) in BARE:
+                if di:
+                    top.box("m5", x1 + half - 0.1, y1 - 3.0, x2 - half + 0.1, y1 + 3.0)
+                else:
+                    top.box("m5", x1 - 3.0, y1 + half - 0.1, x1 + 3.0, y2 - half + 0.1)
+            else:
+                stack.add_gap(x1, y1, x2, y2)
+    stack.draw()
     ring_left, ring_right = ring_x[0] - half, ring_x[4] + half
     ring_bottom = ring_y[0] - half
 
@@ -773,10 +873,14 @@ def draw_core(layout, kit):
 
     # BIT WIRING
     # Collectors under the frame gather each bit's column tracks; the bit
-    # then drops on M3 under the bottom row of Ch and crosses to its driver
-    # in a channel of M4 rows below the ring.
+    # then drops on M3 under the bare unit of Ch and crosses to its driver
+    # in a channel of M4 rows below the ring. The drops keep close to the
+    # middle of that unit, the smaller bits nearest, to stay out of reach of
+    # the X plates under its neighbours.
     order = ["B5", "B4", "B3", "B2", "B1", "B0", "BF"]
-    descents = dict(zip(order, array.gaps_x[2:9]))
+    east_gap, west_gap = array.gaps_x[6], array.gaps_x[5]
+    descents = {"B0": east_gap - TRACK, "B1": east_gap, "B2": east_gap + TRACK, "B3": west_gap + TRACK,
+                "B4": west_gap, "B5": west_gap - TRACK, "BF": array.gaps_x[4]}
     drivers = {}
     for net in order:
         x1, x2, _ = trim_strip.ends[("upper", net)]
@@ -825,12 +929,24 @@ def draw_core(layout, kit):
         reach_east[net].append(extend(track(hold_strip, hold_x, hold_y, "upper", net, "east"), east[net]))
         reach_east[net].append(extend(track(trim_strip, trim_x, trim_y, "upper", net, "east"), east[net]))
 
-    # the frame and lids join VSS between the two channel cells
-    chan_box = chan.cell.dbbox()
-    y_frame = snap((chans["XCHREF"] + chan_box.top + chans["XCH0"] + chan_box.bottom) / 2)
-    top.stack(frame[0] + 0.5, y_frame, "m4", "m5", "h", "sq")
-    top.wire("m4", frame[0] + 0.5, y_frame, west["VSS"], y_frame, 0.3)
-    reach_west["VSS"].append(y_frame)
+    # VSS SHIELDS
+    # An M4 sheet over the drops under the bare unit and an M5 cover over the
+    # channel and the driver tracks keep the fringe of the nearest X edges off
+    # the bit wiring. The sheet also joins the frame of the trim array to VSS,
+    # and the cover lands on the drivers' VSS track at its west end.
+    bare_x = ring_x[2]
+    sheet_top = array.collectors["B0"] - 0.34
+    sheet_bottom = channel[0] + 0.34
+    cover_top = ring_bottom - 0.65
+    top.box("m4", bare_x - half, sheet_bottom, bare_x + half, sheet_top)
+    for step in range(-4, 5):
+        top.via("v4", bare_x + step * 1.2, frame[1] + 0.2, "sq", "sq")
+        top.via("v4", bare_x + step * 1.2, cover_top - 0.5, "sq", "sq")
+    x_vss, y_vss = track(trim_strip, trim_x, trim_y, "upper", "VSS", "west")
+    top.box("m5", x_vss - 0.2, y_vss - 0.4, trim_x + trim_strip.right + 0.2, cover_top)
+    top.box("m4", x_vss + 0.1, y_vss - 0.2, x_vss + 0.5, y_vss + 0.2)
+    top.via("v3", x_vss + 0.3, y_vss, "h", "sq")
+    top.via("v4", x_vss + 0.3, y_vss, "sq", "sq")
 
     for lines, reach in ((west, reach_west), (east, reach_east)):
         for net, x in lines.items():
@@ -841,7 +957,7 @@ def draw_core(layout, kit):
         top.label(layer, text, point[0], point[1])
 
     tag("tm1", "X", (ring_x[2], ring_y[4]))
-    tag("m5", "A", (ring_x[0] - 6.0, ring_y[2]))
+    tag("m5", "A", (ring_x[0] - half + 0.5, ring_y[2]))
     tag("m2", "OUT", (hold_x + hold_strip.out[0], hold_y + hold_strip.out[1]))
     x, y = track(hold_strip, hold_x, hold_y, "lower", "PH1E", "east")
     tag("m3", "PH1E", (x - 0.1, y))

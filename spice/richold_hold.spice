@@ -2,26 +2,28 @@
 .subckt richold_hold A X OUT PH1E VDD VSS
 
 * HOLD CAPACITOR
-* 16 units of 11.82 um square make 3.38 pF with their edges. Each drawn
-* trim unit adds about 0.27 fF of fringe onto X to its 2.17 fF, so the step
-* is 0.394 mV at VREF = 0.55 V on the extracted core and only about 0.35 mV
-* with the schematic trim array. X is the top plate.
-XCH0  X A cap_cmim w=11.82u l=11.82u
-XCH1  X A cap_cmim w=11.82u l=11.82u
-XCH2  X A cap_cmim w=11.82u l=11.82u
-XCH3  X A cap_cmim w=11.82u l=11.82u
-XCH4  X A cap_cmim w=11.82u l=11.82u
-XCH5  X A cap_cmim w=11.82u l=11.82u
-XCH6  X A cap_cmim w=11.82u l=11.82u
-XCH7  X A cap_cmim w=11.82u l=11.82u
-XCH8  X A cap_cmim w=11.82u l=11.82u
-XCH9  X A cap_cmim w=11.82u l=11.82u
-XCH10 X A cap_cmim w=11.82u l=11.82u
-XCH11 X A cap_cmim w=11.82u l=11.82u
-XCH12 X A cap_cmim w=11.82u l=11.82u
-XCH13 X A cap_cmim w=11.82u l=11.82u
-XCH14 X A cap_cmim w=11.82u l=11.82u
-XCH15 X A cap_cmim w=11.82u l=11.82u
+* 16 units of 10.66 um square make 2.75 pF with their edges. The drawn
+* core adds 0.62 pF of X to A in metal plates under the units, and about
+* 0.26 fF of fringe onto X to each 2.17 fF trim unit. Neither follows the
+* cap corner, so the step is 0.394 mV at VREF = 0.55 V on the extracted core
+* at every corner. This schematic alone gives about 0.43 mV. X is the top
+* plate.
+XCH0  X A cap_cmim w=10.66u l=10.66u
+XCH1  X A cap_cmim w=10.66u l=10.66u
+XCH2  X A cap_cmim w=10.66u l=10.66u
+XCH3  X A cap_cmim w=10.66u l=10.66u
+XCH4  X A cap_cmim w=10.66u l=10.66u
+XCH5  X A cap_cmim w=10.66u l=10.66u
+XCH6  X A cap_cmim w=10.66u l=10.66u
+XCH7  X A cap_cmim w=10.66u l=10.66u
+XCH8  X A cap_cmim w=10.66u l=10.66u
+XCH9  X A cap_cmim w=10.66u l=10.66u
+XCH10 X A cap_cmim w=10.66u l=10.66u
+XCH11 X A cap_cmim w=10.66u l=10.66u
+XCH12 X A cap_cmim w=10.66u l=10.66u
+XCH13 X A cap_cmim w=10.66u l=10.66u
+XCH14 X A cap_cmim w=10.66u l=10.66u
+XCH15 X A cap_cmim w=10.66u l=10.66u
 
 * BOTTOM-PLATE SWITCH S_AZ
 * X always sits at VREF plus offset, so an NMOS serves; 4 um keeps it near
