@@ -13,6 +13,8 @@ TARGET = "X"
 # trim plates with their number of units
 PLATES = {"xtrim_b0": 1, "xtrim_b1": 2, "xtrim_b2": 4, "xtrim_b3": 8, "xtrim_b4": 16, "xtrim_b5": 32,
           "xtrim_bf": 32}
+CODED = ["xtrim_b0", "xtrim_b1", "xtrim_b2", "xtrim_b3", "xtrim_b4", "xtrim_b5"]
+HOLD = "A"  # the metal plates drawn under Ch
 WIRES = ["PH1", "PH1E", "xhold_ph1e_b", "PH2", "OUT", "SEL0", "PRE0", "SEL16", "PRE16",
          "xch0_gate", "xch0_top", "xchref_gate", "xchref_top"]
 SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -89,6 +91,14 @@ def figures(path):
     result["wiring_worst_ff"] = wires[worst]
     result["plate_unit_max_ff"] = max(per_unit.values())
     result["plate_unit_min_ff"] = min(per_unit.values())
+
+    # the coded bits' fringe a unit sets the step pattern, the fixed array's only the neutral code
+    coded = [per_unit[name] for name in CODED]
+    mean = sum(coded) / len(coded)
+    if mean <= 0:
+        raise MeasurementError("the coded trim plates have no coupling onto X")
+    result["coded_spread_pct"] = 100 * (max(coded) - min(coded)) / mean
+    result["hold_plates_ff"] = couplings_onto(nets, couplings, TARGET, [HOLD])[HOLD]
     return result, worst
 
 

@@ -43,9 +43,27 @@ def test_known_couplings_in_either_node_order_and_unit(tmp_path):
     assert result["wiring_worst_ff"] == pytest.approx(0.3)
 
 
+@pytest.mark.parametrize("high", ["xtrim_b0", "xtrim_b5"])
+def test_coded_spread_and_hold_plates(tmp_path, high):
+    """One coded bit carries 0.26 fF a unit, the others 0.25 fF, the fixed ones 0.2 fF."""
+    capacitors = [("A", "X", "0.6p")]
+    for plate, units in coupling.PLATES.items():
+        per_unit = 0.26e-15 if plate == high else 0.2e-15 if plate == "xtrim_bf" else 0.25e-15
+        capacitors.append(("X", plate, f"{per_unit * units:.6e}"))
+    result, _ = coupling.figures(netlist(tmp_path, capacitors))
+    assert result["coded_spread_pct"] == pytest.approx(100 * 0.01 / (0.26 + 5 * 0.25) * 6)
+    assert result["hold_plates_ff"] == pytest.approx(600)
+    assert result["plate_unit_min_ff"] == pytest.approx(0.2)
+
+
+def test_coded_plates_without_coupling_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="no coupling"):
+        coupling.figures(netlist(tmp_path, [("X", "OUT", "1e-16")]))
+
+
 @pytest.mark.parametrize("values", [("3e-16", "1e-16"), ("1e-16", "3e-16")], ids=["out", "gate"])
 def test_worst_wire_in_either_order(tmp_path, values):
-    path = netlist(tmp_path, [("X", "OUT", values[0]), ("X", "xchref_gate", values[1])])
+    path = netlist(tmp_path, [("X", "OUT", values[0]), ("X", "xchref_gate", values[1]), ("X", "xtrim_b0", "0.25f")])
     result, worst = coupling.figures(path)
     assert result["wiring_worst_ff"] == pytest.approx(0.3)
     assert worst == ("OUT" if values[0] == "3e-16" else "xchref_gate")
