@@ -150,4 +150,16 @@ Each note gives what failed, the cause and the fix, in the order met.
   Fix: the trim bench now simulates the extracted core, and the Ch units went from 11.17 to 11.82 um, which puts the mean step at 0.394 mV at tt. The schematic trim array against the new Ch gives about 0.35 mV.
 - The largest trim step at ff_hot is 0.406 mV on the extracted core, above the 0.4 mV limit, while tt, ss_cold and ss_hot pass (range 12.04 mV at ss_cold).
   Cause: the MIM area term follows the cap corner and the fringe does not. About 19% of a drawn trim unit (0.18 fF of edge and 0.27 fF of fringe) stays fixed, against under 2% of Ch, so the step moves by +1.9% at bcs and -1.6% at wcs. The bit plates near the centre of the array also carry more fringe (0.30 fF a unit for bits 0 and 1, 0.27 fF for bit 5), so the largest step is 1% above the mean. Together the largest step at ff_hot stands 4.6% above the mean step of the upper reach at ss_cold, and the two rows leave 3.3% (0.4 mV against 12 mV over 31 steps), so no size of Ch meets both.
-  Not fixed. Equal fringe on every unit would still leave a spread of 3.5%, and 0.401 mV at ff_hot with the mean step at 0.394 mV at tt. With equal fringe, about 120 fF of fixed wiring capacitance from X to A would bring ff_hot to 0.400 mV with no margin.
+  Fix: every coded unit now carries the same fringe (0.255 fF, within 0.2% from bit to bit), and metal plates under fourteen Ch units add 0.62 pF from X to A, so Ch holds about the same fixed share as a trim unit (19% against 18%). The Ch units went from 11.82 to 10.66 um. The trim bench on the extracted core (commit 2952764) gives a largest step of 0.3946, 0.3949, 0.3949 and 0.3942 mV and a smaller reach of 12.23, 12.24, 12.24 and 12.21 mV at tt, ss_cold, ss_hot and ff_hot.
+- Before the shields, the bit wiring coupled 32 aF (bit 0) to 388 aF (bit 5) onto X beside the plates, 1.3% of a unit for bit 0.
+  Cause: the column tracks and collectors lay under openings between the 0.6 um lids, the frame and the lowest TopMetal2 stripe, and the channel rows below the ring were within the 8 um reach of the fringe from the TopMetal1 of Ch.
+  Fix: the lids close every gap between plates, the frame comes to 0.3 um from the outer plates, and the drops and the channel run under an M4 sheet and an M5 cover on VSS.
+- With the wiring shielded, units whose M4 stub turned along the plate to a side track still carried 1.5 aF more than those that dropped straight (254.5 against 253.0 aF), which put the step at the bit 4 transition 0.5% above the mean step.
+  Cause: the fringe onto the stub depends on its shape under the plate.
+  Fix: every plate drops straight onto its track through one M4 pad of the same shape.
+- Units on the outer ring of the array carried 10 to 50 aF less than interior ones, and bits 5 and 4 had units there.
+  Cause: their neighbours on one side are VSS dummies, whose TopMetal1 replaces the X strip.
+  Fix: the fixed array takes the whole outer ring. Its own fringe only moves the neutral code.
+- The first straight drops failed M3.b and M4.b, and the VSS landing of the cover failed M4.d.
+  Cause: square via pads of 0.29 um on tracks 0.41 um apart, pads that reached within 0.14 um of the lids, and an M4 pad of 0.084 um2.
+  Fix: the pads are 0.2 um wide across the tracks and 0.72 um long, and the landing has a 0.4 um M4 pad.
