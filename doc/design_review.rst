@@ -114,3 +114,124 @@ covers it.
      - serious
      - The SAR keeps its DAC disconnected while CAL_DONE is low.
      - SAR load of the pedestal bench
+   * - D1
+     - At every turn-off of a channel and of S_fb the clamp drained the boost
+       capacitor through the pass device while PASS sat on BOTTOM. TOP fell
+       0.48 to 0.61 V below VDD and BOTTOM 0.21 to 0.23 V below VSS, so
+       junctions conducted every slot.
+     - serious
+     - SHADOW, a copy of GATE with its own clamp, lets BOTTOM go first, a
+       PMOS on PH pulls PASS to VDD, and BOTTOM is held at VSS through every
+       turn-off. The reset runs through SEL or PRE, so idle channels keep
+       sequential turn-on.
+     - chan bench rows chan_top_junction and chan_bottom_junction at every
+       corner (lowest TOP - VDD -0.18 V, lowest BOTTOM -0.07 V)
+   * - D2
+     - The preamplifier's input noise of 158 to 193 uV and the held sample's
+       noise give about 0.2 mV rms a decision, and the search has no
+       redundancy.
+     - serious
+     - open: the model's calibration over many noisy runs comes with the
+       model
+     - none yet
+   * - D3
+     - The OTA's output branch was the 1.9 uA difference of 15.7 and 13.6 uA
+       branches, with 57 dB of gain at 0.8 V at ss_hot.
+     - serious
+     - VBP from a quarter-size replica of the input half-stage, bleed sources
+       for the pair, a boosted NMOS cascode. The branch carries 4.2 to 4.9
+       uA.
+     - OTA bench rows ota_gain_low, ota_gain_high and ota_branch at every
+       corner; stability_mismatch over 30 seeds
+   * - D4
+     - No corner was slow and hot. There PH2's hold end was 14.07 ns against
+       15 and STROBE 48.76 ns against 50.
+     - serious
+     - Corner ss_hot in the lock. The hold-extension and strobe capacitors
+       were trimmed, so both windows are centred with equal ratio margins.
+     - phase bench at every corner (PH2 hold end 6.47 to 11.76 ns, STROBE
+       23.4 to 42.4 ns)
+   * - D5
+     - The whole circuit ran only at reltol 1e-5 with trtol 1, stalled
+       otherwise, and CI took 448 CPU-minutes. Every whole-circuit operating
+       point fell back to a transient one.
+     - serious
+     - The stall was a Newton iteration across a bootstrapped cell's
+       transition that diverged and returned NaN from the kit's PSP model,
+       which has no voltage limiting. The clock now has breakpoints every 1
+       ns from 3 to 24 ns after each edge. The truncation control is looser
+       at reltol 1e-4, the whole-circuit benches start from power-up with
+       uic, and THD runs on a single-channel fixture.
+     - every whole-circuit bench at four corners and ten seeds in CI; the
+       tolerance comparison and CPU time in the README
+   * - D6
+     - The THD figure cannot see the record's gain.
+     - minor
+     - open: the gain fit against the source and its tests come with the
+       measurement repairs
+     - none yet
+   * - D7
+     - The calibration had only ever landed next to the neutral code, and the
+       pre-trim figure was a frame mean.
+     - serious
+     - The pedestal bench reads the reference held at code 32 in the first
+       search step. A calibration bench adds 5 mV of either sign at X.
+     - rows pedestal_pretrim at every corner and over ten seeds;
+       calibration_offset_code and calibration_offset_pedestal at tt
+   * - D8
+     - Measurement tests missed a swapped clock edge, an input read at the
+       wrong instant, the frame's worst in both orders and the control-
+       language measurements.
+     - minor
+     - open: the test repairs come with the measurement work
+     - none yet
+   * - D9
+     - The noise estimate read OUT, not the DAC node.
+     - minor
+     - The noise bench prints dac_estimate_uv at the DAC plate beside
+       estimate_uv, which the row holds.
+     - noise bench at every corner
+   * - D10
+     - Stability was taken on rebuilt loops with other wire estimates,
+       without gain margin or a check for a second crossing.
+     - minor
+     - The stability bench uses the top level's estimates, prints the gain
+       margin and fails on a loop gain that rises back above unity.
+     - stability bench at every corner and over 30 seeds
+   * - D11
+     - The comparator bench judged only the unswapped sigma, and its OUT
+       carried an extra 3 pF.
+     - minor
+     - open: the bench's cost was cut to 12 s a run by a successive
+       approximation, and the swap-averaged and kickback rows come with the
+       next work
+     - comparator bench (offset only)
+   * - D12
+     - Wire loads were missing on the channel cell's inner nodes, the OTA's
+       folding nodes and the control lines, and the stability and noise
+       benches used other estimates.
+     - minor
+     - richold_chan_wired adds estimates on GATE, TOP, TOP's well, BOTTOM,
+       PASS and SHADOW, the OTA has its own, and the core's wiring comes from
+       its extraction. The control lines are driven by the logic's XSPICE
+       bridges, which are ideal sources, so an estimate on them changes
+       nothing until the synthesised logic is simulated.
+     - chan, stability, noise and whole-circuit benches
+   * - D13
+     - The README's figures came from mixed runs, and the residue after trim
+       was put down to the OTA's gain.
+     - minor
+     - The README's figures each name their run. The datasheet work follows.
+     - README results table
+   * - D14
+     - The logic bench lacks resets in mid-calibration and mid-scan, changes
+       of MODE and CH during the search, and a noisy comparator.
+     - minor
+     - open: comes with the logic bench around the model
+     - none yet
+   * - D15
+     - The trim step was judged at the corners only, and a 1.32 um2 unit has
+       a mismatch sigma of about 0.87%.
+     - minor
+     - open: the trim bench's mismatch run comes with the model
+     - none yet
