@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 CONFIG := signoff/richold.toml
-BENCHES := frame residual pedestal thd noise stability comparator trim chan phase
+BENCHES := frame residual pedestal calibration thd noise stability ota comparator trim chan phase
 COSIM := build/rtl/richold_ctrl_cosim.vvp
 LOGIC_TB := build/rtl/richold_ctrl_tb.vvp
 RTL := rtl/richold_ctrl.sv
@@ -13,7 +13,7 @@ RTL := rtl/richold_ctrl.sv
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tools layout logic-bench test pytest signoff $(BENCHES)
+.PHONY: all rtl tools layout logic-bench test pytest signoff core $(BENCHES)
 
 all: rtl
 
@@ -49,8 +49,11 @@ layout:
 	$(KLAYOUT_PYTHON) layout/richold_core.py
 
 # BENCHES AT ONE CORNER
-$(BENCHES): rtl
+$(BENCHES): rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+core: layout
+	signoff sim signoff/core.toml core --corner $(CORNER)
 
 # TESTS
 pytest:
