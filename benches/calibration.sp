@@ -19,12 +19,12 @@ VCH1 CH1 0 0
 VCH0 CH0 0 0
 
 * PEDESTAL INJECTION
-* 12.6 fF against Ch of 3.03 pF moves OUT by 5 mV for each 1.2 V that the
-* plate falls. The plate moves 3 ns after S_az opens and returns 20 ns into
+* 14.2 fF against Ch of 3.38 pF (the drawn core's) moves OUT by 5 mV for
+* each 1.2 V that the plate falls. The plate moves 3 ns after S_az opens and returns 20 ns into
 * track, so the charge lands in every hold, calibration included.
 VINJ INJS 0 PULSE({0.6 + 0.12*injection} {0.6 - 0.12*injection} 4n 2n 2n {slot/2 + 14n} {slot})
 RINJ INJS INJ 1k
-XINJ xdut.x INJ cap_cmim w=2.85u l=2.85u
+XINJ xdut.x INJ cap_cmim w=3.02u l=3.02u
 
 * INPUT LEVELS
 * channels 0 to 7 are held once each after CAL_DONE
