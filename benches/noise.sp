@@ -3,19 +3,22 @@ richold held-output noise estimate
 * ngspice has no periodic noise analysis, so the held-output noise is an
 * estimate from two .noise runs. In track the error that S_az freezes is
 * the charge Ch (X - A) + Cx X, which the noiseless probe SAMPLED forms.
-* Cx/Ch = 0.11 is the trim array (0.21 pF), the input gate of the OTA
-* (about 0.09 pF), S_az with its dummy and the X wiring, against 3.02 pF.
+* Cx/Ch = 0.11 is the trim array with its fringe (0.23 pF), the wiring of X
+* (0.05 pF), the input gate of the OTA (about 0.09 pF) and S_az with its
+* dummy, against 3.38 pF of Ch, all but the OTA from the extracted core.
 * The source, channel switch and S_az resistances are in that run, so the
 * kT/C of Ch is part of track_uv and is not added again. In hold the OTA,
 * S_fb and trim noise is read at OUT with the DAC connected, and again on
 * the DAC plate, where the DAC switch adds its own kT/C. Both runs are
 * integrated from 100 kHz, because slower OTA noise is held on X in track
-* and cancels in hold. The bootstrapped switches are devices of the size of
-* the richold_chan main switch, with the gate held 0.94 vdd above the input.
+* and cancels in hold. The tracking channel and S_fb are devices of the size
+* of the richold_chan main switch, with the gate held 0.94 vdd above the
+* input.
 
 .param vboost={0.94*vdd}
 
 * IDLE SWITCHES ON BUS A
+* off main switches of the 14 channels outside the core that do not track
 .subckt idle_switch A VSS
 VIN IN VSS 0.55
 RIN IN CHIN 5k
@@ -37,8 +40,6 @@ XI10 A VSS idle_switch
 XI11 A VSS idle_switch
 XI12 A VSS idle_switch
 XI13 A VSS idle_switch
-XI14 A VSS idle_switch
-XI15 A VSS idle_switch
 .ends idle_bus
 
 .include $ROOT/benches/sar_load_static.inc
@@ -48,18 +49,59 @@ XI15 A VSS idle_switch
 * and stack nodes have no DC path and the operating point would then fall
 * back to a transient start.
 
+* BIASED OTA
+* The kit's PSP model has no voltage limiting, and from the default start
+* Newton does not converge on the OTA, so each operating point took a few
+* hundred iterations of gmin stepping. Nodesets on every inner node,
+* centred over the corners, let it converge directly.
+.subckt biased_ota INP INN OUT NBIAS VDD VSS
+IBIAS VDD IB 5u
+XBIAS IB NBIAS VDD VSS richold_bias
+XOTA INP INN OUT NBIAS VDD VSS richold_ota
+.nodeset v(ib)=0.34 v(nbias)=0.34
+.nodeset v(xota.tail)={vdd-0.88} v(xota.tr)={vdd-0.88} v(xota.drainp)={vdd-0.68}
+.nodeset v(xota.drainn)={vdd-0.68} v(xota.dr)={vdd-0.70} v(xota.foldp)={vdd-0.17}
+.nodeset v(xota.foldn)={vdd-0.17} v(xota.sourceb)={vdd-0.17} v(xota.p1)={vdd-0.18}
+.nodeset v(xota.biasn)={vdd-0.13} v(xota.vbp)={vdd-0.40} v(xota.vbpc)={vdd-0.59}
+.nodeset v(xota.vbl)={vdd-0.84} v(xota.vcn)=0.83 v(xota.mirror)=0.25 v(xota.sink)=0.15
+.nodeset v(xota.triode)=0.16 v(xota.vbnc)=0.37 v(xota.vbnr)=0.36 v(xota.bld)=0.29
+.nodeset v(xota.btail)=0.73
+.ends biased_ota
+
+* CORE CONTROLS
+* phases held in one state, both channel cells of the core idle, and the
+* neutral trim code 32
+.subckt core_controls PH1 PH1E PH2 SEL0 PRE0 SEL16 PRE16 CODE5 CODE4 CODE3 CODE2 CODE1
++ CODE0 VIN0 VDD VSS params: track=1
+VTRACK TRACKSRC VSS {track*vdd}
+VHOLD HOLDSRC VSS {(1-track)*vdd}
+RPH1 TRACKSRC PH1 1k
+RPH1E TRACKSRC PH1E 1k
+RPH2 HOLDSRC PH2 1k
+RSEL0 VSS SEL0 1k
+RPRE0 VSS PRE0 1k
+RSEL16 VSS SEL16 1k
+RPRE16 VSS PRE16 1k
+RCODE5 VDD CODE5 1k
+RCODE4 VSS CODE4 1k
+RCODE3 VSS CODE3 1k
+RCODE2 VSS CODE2 1k
+RCODE1 VSS CODE1 1k
+RCODE0 VSS CODE0 1k
+VIN VINSRC VSS 0.55
+RIN VINSRC VIN0 5k
+.ends core_controls
+
 VDD vdd 0 {vdd}
 
 * TRACK
-IBIAS1 vdd ib1 5u
-XBIAS1 ib1 nbias1 vdd 0 richold_bias
 VREF1 vrefsrc1 0 0.55
 RREF1 vrefsrc1 vref1 200
-XOTA1 vref1 x1 out1 nbias1 vdd 0 richold_ota
-VPH1E1 ph1esrc1 0 {vdd}
-RPH1E1 ph1esrc1 ph1e1 1k
-XHOLD1 a1 x1 out1 ph1e1 vdd 0 richold_hold
-XTRIM1 x1 vdd 0 0 0 0 0 0 vref1 vdd 0 richold_trim
+XAMP1 vref1 x1 out1 nbias1 vdd 0 biased_ota
+XCORE1 a1 x1 out1 vin01 vref1 sel01 pre01 sel161 pre161 ph11 ph1e1 ph21 code51 code41 code31
++ code21 code11 code01 vdd 0 richold_core
+XCONTROLS1 ph11 ph1e1 ph21 sel01 pre01 sel161 pre161 code51 code41 code31 code21 code11 code01
++ vin01 vdd 0 core_controls track=1
 VIN1 in1 0 dc 0.55 ac 1
 RIN1 in1 chin1 5k
 VBOOST1 gate1 chin1 {vboost}
@@ -67,27 +109,32 @@ XMCH1 chin1 gate1 a1 0 sg13_lv_nmos w=2u l=0.13u ng=2
 XMFB1 out1 0 a1 0 sg13_lv_nmos w=2u l=0.13u ng=2
 XIDLE1 a1 0 idle_bus
 XDAC1 out1 vref1 0 vdd vdd 0 sar_load_static
-XWA1 a1 0 cap_cmim w=10u l=10u
+XWA1 a1 0 cap_cmim w=9.4u l=9.4u
 XWO1 out1 0 cap_cmim w=5.7u l=5.7u
-XWX1 x1 0 cap_cmim w=2.5u l=2.5u
 ECHARGE charge 0 x1 a1 1
 ESAMPLED sampled charge x1 0 0.11
+
+* The idle channel cells in the core hold their inner nodes by leakage
+* only. The names are those of the extraction.
+.nodeset v(out1)=0.55 v(x1)=0.55 v(a1)=0.55
+.nodeset v(xcore1.xch0_chain)={vdd-0.20} v(xcore1.xch0_stack)={vdd-0.24}
+.nodeset v(xcore1.xch0_bottom)=0.06 v(xcore1.xch0_sink)=0.06
+.nodeset v(xcore1.xchref_chain)={vdd-0.20} v(xcore1.xchref_stack)={vdd-0.24}
+.nodeset v(xcore1.xchref_bottom)=0.06 v(xcore1.xchref_sink)=0.06
 
 * HOLD
 * X has no DC path in hold. A 1 GH inductor, noiseless and resonating
 * with X near 3 kHz, ties it to OUT against the gate leakage of the input
 * pair.
-IBIAS2 vdd ib2 5u
-XBIAS2 ib2 nbias2 vdd 0 richold_bias
 VREF2 vrefsrc2 0 dc 0.55 ac 1
 RREF2 vrefsrc2 vref2 200
-XOTA2 vref2 x2 out2 nbias2 vdd 0 richold_ota
+XAMP2 vref2 x2 out2 nbias2 vdd 0 biased_ota
 LDC2 x2 level2 1e9
 VLEVEL2 level2 out2 0
-VPH1E2 ph1esrc2 0 0
-RPH1E2 ph1esrc2 ph1e2 1k
-XHOLD2 a2 x2 out2 ph1e2 vdd 0 richold_hold
-XTRIM2 x2 vdd 0 0 0 0 0 vdd vref2 vdd 0 richold_trim
+XCORE2 a2 x2 out2 vin02 vref2 sel02 pre02 sel162 pre162 ph12 ph1e2 ph22 code52 code42 code32
++ code22 code12 code02 vdd 0 richold_core
+XCONTROLS2 ph12 ph1e2 ph22 sel02 pre02 sel162 pre162 code52 code42 code32 code22 code12 code02
++ vin02 vdd 0 core_controls track=0
 VIN2 in2 0 0.55
 RIN2 in2 chin2 5k
 XMCH2 chin2 0 a2 0 sg13_lv_nmos w=2u l=0.13u ng=2
@@ -95,9 +142,18 @@ VBOOST2 gate2 out2 {vboost}
 XMFB2 out2 gate2 a2 0 sg13_lv_nmos w=2u l=0.13u ng=2
 XIDLE2 a2 0 idle_bus
 XDAC2 out2 vref2 vdd 0 vdd 0 sar_load_static
-XWA2 a2 0 cap_cmim w=10u l=10u
+XWA2 a2 0 cap_cmim w=9.4u l=9.4u
 XWO2 out2 0 cap_cmim w=5.7u l=5.7u
-XWX2 x2 0 cap_cmim w=2.5u l=2.5u
+
+.nodeset v(out2)=0.55 v(x2)=0.55 v(a2)=0.55
+.nodeset v(xcore2.xch0_chain)={vdd-1.10} v(xcore2.xch0_stack)=0.03
+.nodeset v(xcore2.xch0_bottom)=0.05 v(xcore2.xch0_sink)=0.05
+.nodeset v(xcore2.xchref_chain)={vdd-1.10} v(xcore2.xchref_stack)=0.03
+.nodeset v(xcore2.xchref_bottom)=0.05 v(xcore2.xchref_sink)=0.05
+
+* Node damping keeps a Newton step of the operating point search from
+* throwing the PSP devices far out of range.
+.options nodedamping
 
 .control
 set num_threads=1

@@ -1,18 +1,18 @@
 richold OTA loop gain, track and hold
 
-* The channel switch and S_fb are bootstrapped, so their gates have no DC
+* The tracking channel and S_fb are bootstrapped, so their gates have no DC
 * state. Each is replaced here by a device of the same size as the main
 * switch of richold_chan, with its gate held 0.94 vdd above its input by a
 * floating source, which is the on state that the boost capacitor gives
-* (183 fF against about 12 fF on GATE). The loop is broken at the OTA
+* (183 fF against about 12 fF on GATE). Ch, the trim array, S_az and the
+* two idle channel cells are the drawn core. The loop is broken at the OTA
 * inverting input and measured by the two injections of Tian's method.
 
-.param vinject=1 iinject=0
 .param vboost={0.94*vdd}
 
 * IDLE SWITCHES ON BUS A
-* off main switches of the channels that do not track, each input behind
-* its own 5 kOhm
+* off main switches of the 14 channels outside the core that do not
+* track, each input behind its own 5 kOhm
 .subckt idle_switch A VSS
 VIN IN VSS 0.55
 RIN IN CHIN 5k
@@ -34,46 +34,94 @@ XI10 A VSS idle_switch
 XI11 A VSS idle_switch
 XI12 A VSS idle_switch
 XI13 A VSS idle_switch
-XI14 A VSS idle_switch
-XI15 A VSS idle_switch
 .ends idle_bus
 
 * COMPARATOR LOAD
 * The heavy cases have the comparator enabled, as during calibration. An
 * idle comparator adds only the junctions of its open swap pair, a few fF,
 * and is left out of the light cases, because its released preamplifier
-* gates and stack nodes have no DC path and the operating point would then
-* fall back to a transient start. The nodeset picks one state of the SR
-* latch, which the search would otherwise have to settle.
-.subckt comparator_load OUT VREF NBIAS VDD VSS
+* gates and stack nodes have no DC path. The nodesets pick one state of the
+* SR latch and put the preamplifier near its state for an input at vin.
+.subckt comparator_load OUT VREF NBIAS VDD VSS params: vin=0.55
 VEN ENSRC VSS {vdd}
 REN ENSRC EN 1k
 XCOMP OUT VREF VSS EN VSS NBIAS COMP VDD VSS richold_comp
-.nodeset v(xcomp.comp)=0 v(xcomp.comp_b)={vdd}
+.nodeset v(comp)={vdd} v(xcomp.comp_b)=0 v(xcomp.latch_xa)={vdd} v(xcomp.latch_xb)={vdd-1.03}
+.nodeset v(xcomp.pre_p)={vin} v(xcomp.pre_n)=0.55
+.nodeset v(xcomp.pre_outn)={vin < 0.5 ? vdd : vin > 0.6 ? vdd-0.68 : vdd-0.52}
+.nodeset v(xcomp.pre_outp)={vin > 0.6 ? vdd : vin < 0.5 ? vdd-0.68 : vdd-0.51}
 .ends comparator_load
+
+* BIASED OTA
+* The kit's PSP model has no voltage limiting, and from the default start
+* Newton does not converge on the OTA, so each operating point took about
+* 1600 iterations of gmin stepping. Nodesets on every inner node, centred
+* over the corners, let it converge directly in about 50.
+.subckt biased_ota INP INN OUT NBIAS VDD VSS
+IBIAS VDD IB 5u
+XBIAS IB NBIAS VDD VSS richold_bias
+XOTA INP INN OUT NBIAS VDD VSS richold_ota
+.nodeset v(ib)=0.34 v(nbias)=0.34
+.nodeset v(xota.tail)={vdd-0.88} v(xota.tr)={vdd-0.88} v(xota.drainp)={vdd-0.68}
+.nodeset v(xota.drainn)={vdd-0.68} v(xota.dr)={vdd-0.70} v(xota.foldp)={vdd-0.17}
+.nodeset v(xota.foldn)={vdd-0.17} v(xota.sourceb)={vdd-0.17} v(xota.p1)={vdd-0.18}
+.nodeset v(xota.biasn)={vdd-0.13} v(xota.vbp)={vdd-0.40} v(xota.vbpc)={vdd-0.59}
+.nodeset v(xota.vbl)={vdd-0.84} v(xota.vcn)=0.83 v(xota.mirror)=0.25 v(xota.sink)=0.15
+.nodeset v(xota.triode)=0.16 v(xota.vbnc)=0.37 v(xota.vbnr)=0.36 v(xota.bld)=0.29
+.nodeset v(xota.btail)=0.73
+.ends biased_ota
+
+* CORE CONTROLS
+* phases held in one state, both channel cells of the core idle, and the
+* neutral trim code 32
+.subckt core_controls PH1 PH1E PH2 SEL0 PRE0 SEL16 PRE16 CODE5 CODE4 CODE3 CODE2 CODE1
++ CODE0 VIN0 VDD VSS params: track=1
+VTRACK TRACKSRC VSS {track*vdd}
+VHOLD HOLDSRC VSS {(1-track)*vdd}
+RPH1 TRACKSRC PH1 1k
+RPH1E TRACKSRC PH1E 1k
+RPH2 HOLDSRC PH2 1k
+RSEL0 VSS SEL0 1k
+RPRE0 VSS PRE0 1k
+RSEL16 VSS SEL16 1k
+RPRE16 VSS PRE16 1k
+RCODE5 VDD CODE5 1k
+RCODE4 VSS CODE4 1k
+RCODE3 VSS CODE3 1k
+RCODE2 VSS CODE2 1k
+RCODE1 VSS CODE1 1k
+RCODE0 VSS CODE0 1k
+VIN VINSRC VSS 0.55
+RIN VINSRC VIN0 5k
+.ends core_controls
 
 * TRACK LOOP
 * The DAC is off OUT and reset to VREF, and the channel drives bus A.
 .subckt track_loop CHIN VREF OUT NBIAS VDD VSS
-IBIAS VDD IB 5u
-XBIAS IB NBIAS VDD VSS richold_bias
 VREFS VREFSRC VSS 0.55
 RREF VREFSRC VREF 200
-XOTA VREF INN OUT NBIAS VDD VSS richold_ota
-VPROBE X INN dc 0 ac {vinject}
-IPROBE VSS X dc 0 ac {iinject}
-VPH1E PH1ESRC VSS {vdd}
-RPH1E PH1ESRC PH1E 1k
-XHOLD A X OUT PH1E VDD VSS richold_hold
-XTRIM X VDD VSS VSS VSS VSS VSS VSS VREF VDD VSS richold_trim
+XAMP VREF INN OUT NBIAS VDD VSS biased_ota
+VPROBE X INN dc 0 ac 1
+IPROBE VSS X dc 0 ac 0
+XCORE A X OUT VIN0 VREF SEL0 PRE0 SEL16 PRE16 PH1 PH1E PH2 CODE5 CODE4 CODE3 CODE2 CODE1
++ CODE0 VDD VSS richold_core
+XCONTROLS PH1 PH1E PH2 SEL0 PRE0 SEL16 PRE16 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VIN0
++ VDD VSS core_controls track=1
 VBOOST GATE CHIN {vboost}
 XMCH CHIN GATE A VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XMFB OUT VSS A VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XIDLE A VSS idle_bus
 XDAC OUT VREF VSS VDD VDD VSS sar_load_static
-XWA A VSS cap_cmim w=10u l=10u
+XWA A VSS cap_cmim w=9.4u l=9.4u
 XWO OUT VSS cap_cmim w=5.7u l=5.7u
-XWX X VSS cap_cmim w=2.5u l=2.5u
+
+* The idle channel cells hold their inner nodes by leakage only. The
+* names are those of the extraction.
+.nodeset v(out)=0.55 v(x)=0.55 v(a)=0.55
+.nodeset v(xcore.xch0_chain)={vdd-0.20} v(xcore.xch0_stack)={vdd-0.24}
+.nodeset v(xcore.xch0_bottom)=0.06 v(xcore.xch0_sink)=0.06
+.nodeset v(xcore.xchref_chain)={vdd-0.20} v(xcore.xchref_stack)={vdd-0.24}
+.nodeset v(xcore.xchref_bottom)=0.06 v(xcore.xchref_sink)=0.06
 .ends track_loop
 
 * HOLD LOOP
@@ -83,19 +131,17 @@ XWX X VSS cap_cmim w=2.5u l=2.5u
 * is searched with the output at a rail, and with X it resonates near
 * 3 kHz, below the sweep.
 .subckt hold_loop OUT VREF NBIAS VDD VSS params: vhold=0.55 connect=0
-IBIAS VDD IB 5u
-XBIAS IB NBIAS VDD VSS richold_bias
 VREFS VREFSRC VSS 0.55
 RREF VREFSRC VREF 200
-XOTA VREF INN OUT NBIAS VDD VSS richold_ota
-VPROBE X INN dc 0 ac {vinject}
-IPROBE VSS X dc 0 ac {iinject}
+XAMP VREF INN OUT NBIAS VDD VSS biased_ota
+VPROBE X INN dc 0 ac 1
+IPROBE VSS X dc 0 ac 0
 LDC X LEVEL 1e9
 VLEVEL LEVEL OUT {0.55-vhold}
-VPH1E PH1ESRC VSS 0
-RPH1E PH1ESRC PH1E 1k
-XHOLD A X OUT PH1E VDD VSS richold_hold
-XTRIM X VDD VSS VSS VSS VSS VSS VDD VREF VDD VSS richold_trim
+XCORE A X OUT VIN0 VREF SEL0 PRE0 SEL16 PRE16 PH1 PH1E PH2 CODE5 CODE4 CODE3 CODE2 CODE1
++ CODE0 VDD VSS richold_core
+XCONTROLS PH1 PH1E PH2 SEL0 PRE0 SEL16 PRE16 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VIN0
++ VDD VSS core_controls track=0
 VCHIN CHSRC VSS {vhold}
 RCHIN CHSRC CHIN 5k
 XMCH CHIN VSS A VSS sg13_lv_nmos w=2u l=0.13u ng=2
@@ -107,9 +153,14 @@ RCON CONSRC CONNECT 1k
 VCONB CONBSRC VSS {(1-connect)*vdd}
 RCONB CONBSRC CONNECTB 1k
 XDAC OUT VREF CONNECT CONNECTB VDD VSS sar_load_static
-XWA A VSS cap_cmim w=10u l=10u
+XWA A VSS cap_cmim w=9.4u l=9.4u
 XWO OUT VSS cap_cmim w=5.7u l=5.7u
-XWX X VSS cap_cmim w=2.5u l=2.5u
+
+.nodeset v(out)={vhold} v(x)=0.55 v(a)={vhold}
+.nodeset v(xcore.xch0_chain)={vdd-1.10} v(xcore.xch0_stack)=0.03
+.nodeset v(xcore.xch0_bottom)=0.05 v(xcore.xch0_sink)=0.05
+.nodeset v(xcore.xchref_chain)={vdd-1.10} v(xcore.xchref_stack)=0.03
+.nodeset v(xcore.xchref_bottom)=0.05 v(xcore.xchref_sink)=0.05
 .ends hold_loop
 
 .include $ROOT/benches/sar_load_static.inc
@@ -117,8 +168,9 @@ XWX X VSS cap_cmim w=2.5u l=2.5u
 * A shunt of 100 GOhm on every node conditions the search for the
 * operating point at ss_cold, where the comparator's weakly held stack
 * nodes otherwise send it to the transient start. It moves no phase margin
-* by more than 0.05 deg.
-.options rshunt=1e11
+* by more than 0.05 deg. Node damping keeps a Newton step of the search from
+* throwing the PSP devices far out of range.
+.options rshunt=1e11 nodedamping
 
 VDD vdd 0 {vdd}
 
@@ -137,9 +189,9 @@ XCMP2 out2 vref2 nbias2 vdd 0 comparator_load
 XHOLD_LIGHT_LOW out3 vref3 nbias3 vdd 0 hold_loop vhold=0.3 connect=0
 XHOLD_LIGHT_HIGH out4 vref4 nbias4 vdd 0 hold_loop vhold=0.8 connect=0
 XHOLD_HEAVY_LOW out5 vref5 nbias5 vdd 0 hold_loop vhold=0.3 connect=1
-XCMP5 out5 vref5 nbias5 vdd 0 comparator_load
+XCMP5 out5 vref5 nbias5 vdd 0 comparator_load vin=0.3
 XHOLD_HEAVY_HIGH out6 vref6 nbias6 vdd 0 hold_loop vhold=0.8 connect=1
-XCMP6 out6 vref6 nbias6 vdd 0 comparator_load
+XCMP6 out6 vref6 nbias6 vdd 0 comparator_load vin=0.8
 
 .control
 set num_threads=1
@@ -149,9 +201,14 @@ save i(v.xtrack_light.vprobe) i(v.xtrack_heavy.vprobe) i(v.xhold_light_low.vprob
 save i(v.xhold_light_high.vprobe) i(v.xhold_heavy_low.vprobe) i(v.xhold_heavy_high.vprobe)
 save v(out1) v(out2) v(out3) v(out4) v(out5) v(out6)
 ac dec 40 10k 1g
-alterparam vinject=0
-alterparam iinject=1
-reset
+
+* The second injection changes only the probes' AC magnitudes, so the
+* circuit is not reloaded and its operating point converges again from
+* the same nodesets.
+foreach loop track_light track_heavy hold_light_low hold_light_high hold_heavy_low hold_heavy_high
+  alter @v.x{$loop}.vprobe[acmag] = 0
+  alter @i.x{$loop}.iprobe[acmag] = 1
+end
 ac dec 40 10k 1g
 
 * LOOP GAIN AND MARGIN
