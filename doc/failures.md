@@ -91,6 +91,15 @@ Each note gives what failed, the cause and the fix, in the order met.
 - The OTA bench read a dead operating point (0.003 uA in the output branch) in one of 30 mismatch samples.
   Cause: its first cut held OUT with a behavioural servo of 1e9 s, and when the search fell back to the transient start the servo could not move.
   Fix: OUT is held by a 1 GH inductor and a level source, the same DC path as X in the stability bench, and the test signal enters through 1 F.
+- The stability bench cost 38 to 53 s of CPU a run, and its mismatch row runs it 30 times.
+  Cause: both operating points took about 1600 iterations of dynamic gmin stepping. The kit's PSP model has no voltage limiting, so Newton from the default start converges neither on the OTA nor on the idle channel cells of the core, whose inner nodes only leakage holds, and the reset between the two injections threw the first solution away. Source stepping took 400 iterations at tt but failed at ss_cold, where the search went on to the transient start.
+  Fix: the second injection only changes the probes' AC magnitudes, and nodesets centred over the corners cover every inner node of the OTA and its bias, the enabled comparator's latch and preamplifier, and the leakage-held nodes of the idle channel cells. Each operating point now converges directly in 26 to 51 iterations at every corner and in 30 mismatch samples, with the same figures as before at tt and ff_hot, and a run costs 8.6 to 10.1 s. The noise bench has the same nodesets.
+- With those nodesets one trial mismatch sample still failed to converge directly and reached NaN.
+  Cause: the first Newton step after the nodesets are released threw the PSP devices far out of range.
+  Fix: `.options nodedamping`, which limits that step.
+- The nodeset meant to settle the enabled comparator's SR latch was ignored ("Nodeset on non-existent node"), and a trial mismatch sample came out of gmin stepping with the latch balanced near 0.65 V.
+  Cause: it named COMP inside richold_comp, where COMP is a port, so the net lives in the load subcircuit.
+  Fix: the nodeset names the net in the load subcircuit, and the preamplifier outputs get nodesets for their input level.
 
 ## Control logic and co-simulation
 
