@@ -1,4 +1,4 @@
-"""Calibration with a known pedestal added at X: the code found against the code it needs."""
+"""Calibration with a known pedestal added at X: the code found against the nearest code it needs."""
 
 import argparse
 import os
@@ -15,9 +15,9 @@ def calibration_figures(table, expected, injected_mv):
     pretrim = figures["pretrim_mv"]
     if abs(pretrim - injected_mv) > INJECTION_TOLERANCE_MV:
         raise MeasurementError(f"pre-trim pedestal {pretrim:.3f} mV, the bench adds {injected_mv:g} mV")
-    wanted = NEUTRAL - pretrim / STEP_MV
-    figures["expected_code"] = wanted
-    figures["code_error"] = abs(figures["trim_code"] - wanted)
+    wanted = round(NEUTRAL - pretrim / STEP_MV)
+    figures["expected_code"] = float(wanted)
+    figures["code_error"] = float(abs(figures["trim_code"] - wanted))
     return figures
 
 

@@ -10,16 +10,19 @@ def held(pretrim):
     return {FIRST_TRIAL: VREF + pretrim}
 
 
+# the nearest codes are 32 - pretrim / 0.394 mV rounded: 19, 44 and 19
 @pytest.mark.parametrize("pretrim, code, injected, error", [
-    (5.1e-3, 19, 5.0, 0.0558),
-    (-4.9e-3, 44, -5.0, 0.4365),
-    (-4.9e-3, 20, -5.0, 24.4365),
+    (5.1e-3, 19, 5.0, 0),
+    (-4.9e-3, 43, -5.0, 1),
+    (-4.9e-3, 20, -5.0, 24),
+    (5.111e-3, 18, 5.0, 1),
+    (5.111e-3, 21, 5.0, 2),
 ])
 def test_code_against_the_code_the_pedestal_needs(tmp_path, pretrim, code, injected, error):
     table = pedestal_table(tmp_path, {}, code_of_slot=first_trial_then(code), held_of_slot=held(pretrim))
     figures = calibration_figures(table, 19, injected)
     assert figures["pretrim_mv"] == pytest.approx(pretrim * 1e3, rel=1e-6)
-    assert figures["code_error"] == pytest.approx(error, abs=1e-3)
+    assert figures["code_error"] == error
 
 
 def test_injection_that_never_reached_x_fails(tmp_path):
