@@ -1,6 +1,7 @@
-"""Calibration with a known pedestal added at X: the code found against the nearest code it needs."""
+"""Calibration with a known pedestal added at X: the code found against the code that the search aims at."""
 
 import argparse
+import math
 import os
 
 from meas.pedestal import NEUTRAL, PEDESTAL_COLUMNS, pedestal_figures
@@ -15,7 +16,9 @@ def calibration_figures(table, expected, injected_mv):
     pretrim = figures["pretrim_mv"]
     if abs(pretrim - injected_mv) > INJECTION_TOLERANCE_MV:
         raise MeasurementError(f"pre-trim pedestal {pretrim:.3f} mV, the bench adds {injected_mv:g} mV")
-    wanted = round(NEUTRAL - pretrim / STEP_MV)
+    # each search keeps a bit while the held output does not pass VREF, so
+    # it aims at the largest code at or below the crossing
+    wanted = math.floor(NEUTRAL - pretrim / STEP_MV)
     figures["expected_code"] = float(wanted)
     figures["code_error"] = float(abs(figures["trim_code"] - wanted))
     return figures

@@ -10,11 +10,12 @@ def held(pretrim):
     return {FIRST_TRIAL: VREF + pretrim}
 
 
-# the nearest codes are 32 - pretrim / 0.394 mV rounded: 19, 44 and 19
+# the search aims at 32 - pretrim / 0.394 mV rounded down: 19, 44, 44 and 19
 @pytest.mark.parametrize("pretrim, code, injected, error", [
     (5.1e-3, 19, 5.0, 0),
     (-4.9e-3, 43, -5.0, 1),
     (-4.9e-3, 20, -5.0, 24),
+    (-4.9455e-3, 44, -5.0, 0),
     (5.111e-3, 18, 5.0, 1),
     (5.111e-3, 21, 5.0, 2),
 ])

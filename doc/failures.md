@@ -168,7 +168,7 @@ Each note gives what failed, the cause and the fix, in the order met.
   Fix: 10 digits in the decks, and the reader keeps the last of any repeated time.
 - The calibration bench reported a code error of 1.03 at +5 mV (code 18) with every comparator decision right.
   Cause: the measurement compared the code with the unrounded crossing of the held output (19.03), so the search's own truncation counted as error. At code 19 OUT sat 13 uV below VREF, and both searches cleared the last bit there.
-  Fix: the expected code is the nearest code to that crossing (19), and the error is counted in whole codes.
+  Fix: the expected code is the one that the search's rule aims at, the largest code whose held output does not pass VREF (19 here), and the error is counted in whole codes. The nearest code was tried first and was wrong too: at -5 mV the crossing lies at 44.55, so a search with every decision right lands one code below it.
 - Stray `name = value` lines from `meas` were read as figures.
   Cause: sign-off reads every such line of a bench's output.
   Fix: `meas` output goes to a file and only figures are echoed.
