@@ -124,9 +124,9 @@ Each note gives what failed, the cause and the fix, in the order met.
 - The whole-circuit benches fell back to a transient operating point.
   Cause: they start with the supply at 0 V, where no device conducts and gmin and source stepping fail.
   Fix: they start with `uic` from every node at 0 V, which is the power-up that the supply ramp describes, and have no operating point.
-- A whole-circuit slot cost about 10 s of CPU at reltol 1e-4 with xtrtol 7, and 15 to 20 s at the earlier reltol 1e-5.
-  Cause: the truncation control. The edges take about 400 points of a slot, and reltol also sets how closely Newton converges (0.05 mV at 0.5 V for 1e-4).
-  Fix: reltol stays at 1e-4 and trtol and xtrtol go to 20. The frame at tt moved by 1 uV of error_mv against xtrtol 7.
+- A whole-circuit slot cost about 10 s of CPU at reltol 1e-4 with xtrtol 7 and a 10 ns step ceiling, and 27 s at the earlier reltol 1e-5 with trtol 1.
+  Cause: the truncation control, and the edges, which take about 400 points of a slot. reltol also sets how closely Newton converges (0.05 mV at 0.5 V for 1e-4), so it stays at 1e-4.
+  Fix: reltol 1e-4, vntol 1e-7, trtol and xtrtol 7, a 20 ns step ceiling and no operating point. A trtol and xtrtol of 20 with a 50 ns ceiling halved the cost again, but two of ten whole-circuit runs then diverged inside the breakpoint windows (the frame at ss_hot, the calibration at tt), and with 1.5 ns between breakpoints the frame at tt stopped too. Both failed runs passed at trtol 7 with vntol 1e-7.
 
 ## Comparator (richold_comp)
 
