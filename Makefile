@@ -13,7 +13,7 @@ RTL := rtl/richold_ctrl.sv
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tools layout logic-bench test pytest signoff core $(BENCHES)
+.PHONY: all rtl tools layout coupling logic-bench test pytest signoff core $(BENCHES)
 
 all: rtl
 
@@ -54,6 +54,11 @@ $(BENCHES): rtl layout
 
 core: layout
 	signoff sim signoff/core.toml core --corner $(CORNER)
+
+# the coupling from each driven net of the core onto X, from its extraction
+coupling: layout
+	signoff extract signoff/core.toml richold_core --to build/extracted
+	$(PYTHON) -m meas.coupling build/extracted/richold_core.spice
 
 # TESTS
 pytest:
