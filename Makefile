@@ -13,7 +13,7 @@ RTL := rtl/richold_ctrl.sv
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tools layout coupling logic-bench test pytest signoff core $(BENCHES)
+.PHONY: all rtl tools layout coupling thd-whole logic-bench test pytest signoff core $(BENCHES)
 
 all: rtl
 
@@ -59,6 +59,14 @@ core: layout
 coupling: layout
 	signoff extract signoff/core.toml richold_core --to build/extracted
 	$(PYTHON) -m meas.coupling build/extracted/richold_core.spice
+
+# the whole circuit's THD at one corner, the comparison for the THD fixture
+build/thd_whole.toml: $(CONFIG)
+	@mkdir -p build
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "thd_whole"\ndeck = "benches/thd_whole.sp"\npost = "python3 -m meas.thd --channel 3"\nminutes = 115\n'; } > $@
+
+thd-whole: rtl layout build/thd_whole.toml
+	signoff sim build/thd_whole.toml thd_whole --corner $(CORNER)
 
 # TESTS
 pytest:
