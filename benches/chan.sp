@@ -77,6 +77,12 @@ RL3 P3BUS L3S 25k
 * the operating point to converge, and a nodeset does not help. It starts
 * at mid-scale instead, as S_fb leaves it.
 .ic v(BUS)=0.55
+* In an idle cell with SEL and PRE low, BOTTOM and SINK are held by leakage
+* alone, and at tt and ss_cold the operating point search folds there (gmin
+* stepping stalls at 6.4e-12 S) even from nodesets at the leakage solution.
+* They start at VSS, where the cell's turn-off leaves them.
+.ic v(xch.xcell.BOTTOM)=0 v(xch.xcell.SINK)=0 v(xp1.xcell.BOTTOM)=0 v(xp1.xcell.SINK)=0
+.ic v(xp2.xcell.BOTTOM)=0 v(xp2.xcell.SINK)=0 v(xp3.xcell.BOTTOM)=0 v(xp3.xcell.SINK)=0
 
 .options method=gear reltol=1e-5 trtol=7 vntol=1e-7
 

@@ -40,6 +40,9 @@ Each note gives what failed, the cause and the fix, in the order met.
 - The bench's operating point fell back to a transient operating point at ss_cold.
   Cause: bus A sees only off switches, whose leakage at 0 C is too small to fix it. A nodeset on bus A or on the stack nodes did not help.
   Fix: the bench starts bus A at 0.55 V with .ic, the supply is at full value from t = 0 and every control starts low.
+- With the bottom reset through SEL or PRE, the chan bench's operating point fell back to a transient one again at tt and ss_cold (signoff's note in the clean-clone CI of commit c0eade5).
+  Cause: in an idle cell with SEL and PRE low, BOTTOM and SINK are held by leakage alone (about 1.18 and 1.0 V in the fallback's solution at tt), and the search folds there: dynamic gmin stepping stalls at 6.4e-12 S, and nodesets at the leakage solution, node damping and 2000 iterations did not help. Without the three Ron probe cells it converged.
+  Fix: the bench starts BOTTOM and SINK of its four idle cells at VSS with .ic, the state that a turn-off leaves. The operating point then converges directly at all four corners, and the rows moved by under 0.2 uV in settling and 0.5 mV in the junction figures.
 - Holding BOTTOM at VSS whenever the switch was off left PRE unused, so every idle channel kept a charged boost capacitor and sequential turn-on was lost.
   Cause: the bottom reset had been reduced to one device on OFF.
   Fix: the reset again runs through SEL or PRE below the OFF device. SEL stays high through every turn-off, so BOTTOM is still held then (lowest BOTTOM -0.067 V at ss_cold).
