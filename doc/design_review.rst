@@ -162,8 +162,8 @@ covers it.
        ns from 3 to 24 ns after each edge. The truncation control is looser
        at reltol 1e-4, the whole-circuit benches start from power-up with
        uic, and THD runs on a single-channel fixture. The budget is not
-       met: the clean-clone CI of commit c0eade5 took 230.7 CPU-minutes and
-       34.3 minutes on 8 cores against 150 and 30, and stays open.
+       met: the clean-clone CI of commit d0fb7a9 took 228.1 CPU-minutes and
+       33.8 minutes on 8 cores against 150 and 30, and stays open.
      - every whole-circuit bench at four corners and ten seeds in CI; the
        tolerance comparison and CPU time in the README; the cost analysis
        in the failure notes

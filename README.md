@@ -3,18 +3,20 @@
 richold is a 16-to-1 bootstrapped sampling multiplexer and track-and-hold for the input of a 9-bit SAR ADC in a multichannel neural recording chip, on IHP SG13G2 at 1.2 V. It samples 16 channels at 40 kS/s each (640 kS/s in all) and drives the SAR's 2 pF DAC. A start-up calibration sets a 6-bit charge trim so that the held pedestal stays within 1 mV, about one LSB of the 0.5 V range. It replaces the transmission-gate multiplexer and buffer amplifier of the 128-channel recording IC of Chae et al. (ISSCC 2008, paper 7.6).
 
 ```
- VIN0..VIN15 --[richold_chan x16]--+                 S_fb (richold_chan, PH2)
- VREF ---------[richold_chan, ref]-+ bus A --+-----------/ --------------+
-                                   |         | Ch 3.03 pF                |
-                                   |         X --+-- S_az (PH1E) --------+
-                     richold_trim -------------- |                       |
-                                           VREF -+-- + richold_ota OUT --+-- SAR DAC 2 pF
-                                                     -                   |
-                                            richold_comp (OUT vs VREF, swap)
- CLK -- richold_phase -- PH1 PH1E PH2 STROBE     richold_ctrl -- SEL PRE TRIM SWAP
+ VIN0 --------[richold_chan, channel 0]---+             S_fb (richold_chan, PH2)
+ VIN1..VIN15 -[richold_chan x15]----------+ bus A --+----------/ ------------+
+ VREF --------[richold_chan, reference]---+         | Ch 3.38 pF             |
+                                                    X --+-- S_az (PH1E) -----+
+                                trim array ---------+   |                    |
+                                                VREF ---+ richold_ota ---- OUT --- SAR DAC 2 pF
+ |<----------- richold_core, drawn ------------------>|                      |
+                                               richold_comp (OUT vs VREF, swap)
+ CLK -- richold_phase -- PH1 PH1E PH2 STROBE        richold_ctrl -- SEL PRE TRIM SWAP
 ```
 
-CLK high is track and CLK low is hold. In track the selected channel charges Ch from its input while S_az holds X at VREF plus the OTA's offset. PH1E opens S_az as CLK falls, which freezes the charge on X and sets the same sampling instant for every channel (bottom-plate sampling). In hold S_fb closes the loop around Ch (flip-around), so OUT returns the sampled input with the OTA offset cancelled, and the trim array adds (code - 32) steps of about 0.394 mV. The SAR samples OUT at the rising edge of CLK. Only the tracking channel and the next one switch (sequential turn-on), and the next channel precharges its boost capacitor while the current one tracks.
+CLK high is track and CLK low is hold. In track the selected channel charges Ch from its input while S_az holds X at VREF plus the OTA's offset. PH1E opens S_az as CLK falls, which freezes the charge on X and sets the same sampling instant for every channel (bottom-plate sampling). In hold S_fb closes the loop around Ch (flip-around), so OUT returns the sampled input with the OTA offset cancelled, and the trim array adds (code - 32) steps of about 0.394 mV. The SAR samples OUT at the rising edge of CLK. Only the tracking channel and the next one switch (sequential turn-on), and the next channel precharges its boost capacitor while the current one tracks. At each turn-off a copy of the gate (SHADOW) lets the boost capacitor's bottom plate go first, and the bottom plate is held at VSS, so no junction of the cell is driven forward.
+
+The core, richold_core, is drawn: Ch (16 MIM units, common-centroid, in a ring of dummy units), the trim array (63 coded and 32 fixed units with their drivers), S_az beside its dummy, the reference channel and channel 0. Every whole-circuit bench, the trim bench and the stability and noise benches simulate its capacitance-only extraction. The other blocks (the 15 other channels, S_fb, OTA, comparator, phase generator and bias) are schematics with estimated wire loads, and the logic runs as RTL in Icarus through ngspice's d_cosim.
 
 ## Ports of richold_top
 
@@ -40,26 +42,115 @@ Any change of channel puts the new channel on PRE for one slot before it is sele
 
 ## Results
 
-Every figure below is from the transistor-level schematic of every block (no block is drawn yet), with the logic as RTL in Icarus through ngspice's d_cosim. They come from one `signoff run signoff/richold.toml` in a clean clone of commit 5375b6e, through `.ci/run`, at reltol = 1e-5. The mismatch rows are at tt with fixed seeds 1 to 10 (pedestal) and 1 to 30 (comparator).
+Every figure in this section comes from one run: `.ci/run` on a clean clone of commit d0fb7a9 with an empty HOME on an 8-core machine (`signoff run` on signoff/richold.toml and signoff/core.toml), unless its line names another run. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, wcs), ss_hot (ss, 1.14 V, 85 C, wcs) and ff_hot (ff, 1.26 V, 85 C, bcs). The mismatch runs are at tt with fixed seeds 1 to 10 (pedestal) and 1 to 30 (stability, comparator). The source column says what was simulated: "core" is the extracted core with every other block as its schematic, "schematic" is the block's schematic alone.
 
-| figure | limit | tt | ss_cold | ff_hot | mismatch |
-|---|---|---|---|---|---|
-| frame error, common offset removed (mV) | 1.0 max | 0.093 | 0.040 | 0.152 | |
-| pre-trim pedestal at code 32 (mV) | reported | 0.210 | 0.185 | 0.207 | |
-| supply current, IBIAS included (uA) | 100 max | 44.5 | 42.6 | 46.6 | |
-| residual of the previous channel after 0.5 V (mV) | 0.5 max | 0.0059 | 0.0019 | 0.0191 | |
-| pedestal after trim, worst of 48 samples (mV) | 1.0 max | 0.302 | 0.228 | 0.376 | 0.183 to 0.343 (10 seeds) |
-| trim code found by the calibration | | 32 | 31 | 32 | 31 or 32 |
-| calibration, clocks from reset release to CAL_DONE | 32 max | 19 | 19 | 19 | 19 |
-| THD, 0.5 Vpp at 15 kHz, 128 held values (dBc) | -60 max | -84.9 | -89.4 | -82.7 | |
-| held-output noise, estimate from .noise plus kT/C (uVrms) | 120 max | 92.2 | 86.5 | 106.3 | |
-| OTA loop phase margin, worst of track and hold (deg) | 60 min | 71.9 | 66.9 | 68.9 | |
-| comparator offset (mV) | sigma 2.0 max | | | | sigma 1.41 (30 seeds, see the CI record) |
-| trim step, largest (mV) | 0.4 max | 0.395 | 0.392 | 0.398 | |
-| trim range, smaller side (mV) | 12 min | 12.23 | 12.14 | 12.34 | |
-| logic bench failures, unknown outputs after reset (Icarus) | 0 max | 0, 0 | | | |
+The table is generated by doc/results_table.py from that run's two values.csv files (build/signoff/richold/spec and build/signoff/core/spec); a row with no value is printed as not run with its reason from signoff/pending.
 
-The pre-trim pedestal is small (about 0.2 mV) because S_az's charge is the same for every channel and the OTA offset is cancelled by the autozero, so the calibration lands on code 31 or 32. What is left after trim is mostly the OTA's finite gain, which adds about 0.15 mV at 0.3 V and 0.30 mV at 0.8 V (residual bench at tt, neutral code, reltol = 1e-4). The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+| row | figure | limit | unit | tt | ss_cold | ss_hot | ff_hot | mismatch | simulated | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| function_tt | Held-output error over one 16-channel frame, common offset removed (whole circuit) | 1 max | mV | 0.08898 |  |  |  |  | core | met |
+| function | Held-output error over one 16-channel frame, common offset removed (whole circuit) | 1 max | mV | 0.08898 | 0.0482 | 0.04154 | 0.1283 |  | core | met |
+| residual | Residual of the previous channel after a 0.5 V step at 640 kS/s | 0.5 max | mV | 0.005191 | 0.009839 | 0.004872 | 0.007698 |  | core | met |
+| pedestal | Pedestal after trim, every channel at 0.3, 0.55 and 0.8 V | 1 max | mV | 0.1938 | 0.1923 | 0.1877 | 0.1968 |  | core | met |
+| pedestal_mismatch | Pedestal after trim, every channel at 0.3, 0.55 and 0.8 V, fixed-seed mismatch run | 1 max | mV |  |  |  |  | 0.1892 to 0.3811 (10 seeds) | core | met |
+| pedestal_pretrim | Pre-trim pedestal at the neutral trim code, held from the reference channel during calibration, reported | reported | mV | 0.08281 | 0.07631 | 0.07635 | 0.08304 |  | core | reported |
+| pedestal_pretrim_mismatch | Pre-trim pedestal at the neutral trim code in the fixed-seed mismatch run, reported | reported | mV |  |  |  |  | 0.04693 to 0.1123 (10 seeds) | core | reported |
+| calibration | Sample clocks from reset release to a settled trim code (whole circuit and logic) | 32 max | clocks | 19 | 19 | 19 | 19 |  | core | met |
+| thd | THD, 0.5 Vpp 15 kHz tone on one channel at 640 kS/s, coherent 128-point record | -60 max | dBc | -86.73 | -89.12 | -90.55 | -84.51 |  | core | met |
+| noise | Held-output noise, an estimate from .noise plus kT/C | 120 max | uVrms | 88.52 | 84.84 | 96.99 | 102.8 |  | core | met |
+| supply | Supply current at 640 kS/s, bias current included | 100 max | uA | 50.22 |  |  |  |  | core | met |
+| model | Model pedestal against transistors at each of the 64 trim codes | 0.5 max | mV | not run: the real-number model and its parameter extraction from the trim bench are not built yet |  |  |  |  | core | not run |
+| trim_step | Largest output step between adjacent trim codes | 0.4 max | mV | 0.3949 | 0.3954 | 0.3953 | 0.3944 |  | core | met |
+| trim_range | Trim reach each way from the neutral code, the smaller of the two | 12 min | mV | 12.23 | 12.24 | 12.24 | 12.22 |  | core | met |
+| comparator_offset | Comparator input-referred offset, one sigma over the fixed-seed mismatch run | 2 max | mV |  |  |  |  | sigma 1.589 (30 samples) | schematic | met |
+| stability | Phase margin of the OTA loop, the lower of track and hold | 60 min | deg | 69.97 | 68.01 | 72.24 | 68.56 |  | core | met |
+| logic_bench | Failures of the self-checking logic bench | 0 max |  | 0 |  |  |  |  | RTL | met |
+| logic_reset | Unknown outputs after reset in Icarus | 0 max |  | 0 |  |  |  |  | RTL | met |
+| flow_setup | Worst setup slack of the routed logic, slow and fast corners | 0 min | ns | not run: the logic has not been through the OpenROAD flow on sg13g2_stdcell yet |  |  |  |  | flow | not run |
+| flow_hold | Worst hold slack of the routed logic, slow and fast corners | 0 min | ns | not run: the logic has not been through the OpenROAD flow on sg13g2_stdcell yet |  |  |  |  | flow | not run |
+| flow_violations | Routing and antenna violations of the routed logic | 0 max |  | not run: the logic has not been through the OpenROAD flow on sg13g2_stdcell yet |  |  |  |  | flow | not run |
+| pedestal_stretch | Pedestal after trim within 0.5 mV (stretch) | 0.5 max (stretch) | mV | 0.1938 | 0.1923 | 0.1877 | 0.1968 |  | core | met (stretch) |
+| thd_stretch | THD of -66 dBc (stretch) | -66 max (stretch) | dBc | -86.73 | -89.12 | -90.55 | -84.51 |  | core | met (stretch) |
+| phase_sampling_instant | CLK fall to PH1E fall; S_az must be open before the SAR's DAC connects, 10 ns after CLK falls | 10 max | ns | 0.507 | 0.792 | 0.74 | 0.306 |  | schematic | met |
+| phase_channel_gap | PH1E fall to PH1 fall | 1 min | ns | 1.589 | 2.11 | 2.333 | 1.288 |  | schematic | met |
+| phase_hold_gap | PH1 fall to PH2 rise | 2 min | ns | 3.41 | 4.688 | 5.607 | 2.858 |  | schematic | met |
+| phase_hold_end | CLK rise to PH2 fall, so OUT is still held at the SAR's sampling edge | 5 to 15 | ns | 7.255 | 9.672 | 11.76 | 6.468 |  | schematic | met |
+| phase_track_gap | PH2 fall to PH1E rise | 2 min | ns | 3.242 | 4.419 | 5.314 | 2.755 |  | schematic | met |
+| phase_strobe | STROBE pulse width | 20 to 50 | ns | 25.25 | 32.81 | 42.36 | 23.37 |  | schematic | met |
+| chan_ron | Channel switch on-resistance over 0.3 to 0.8 V | 1000 max | Ohm | 599.7 | 785.3 | 810.2 | 536.8 |  | schematic | met |
+| chan_settle | Bus A against the input at the end of track | 20 max | uV | 0.2823 | 0.2359 | 0.33 | 6.781 |  | schematic | met |
+| chan_oxide | Largest steady-state oxide voltage in the channel cell, at most VDD | 1.261 max | V | 1.2 | 1.14 | 1.14 | 1.26 |  | schematic | met |
+| chan_top_junction | Lowest TOP - VDD in a channel and in S_fb over slots with their turn-offs, so the precharge PMOS drain junction into TOP's n-well stays off | -0.3 min | V | -0.151 | -0.1181 | -0.1105 | -0.1837 |  | schematic | met |
+| chan_bottom_junction | Lowest BOTTOM in a channel and in S_fb over slots with their turn-offs, so the bottom-plate junctions stay off | -0.3 min | V | -0.06466 | -0.06717 | -0.05259 | -0.0248 |  | schematic | met |
+| calibration_offset_code | Trim code against the code that the search aims at for the held pre-trim pedestal, with 5 mV of either sign added at X | 1 max |  | 0 (injection=-5), 1 (injection=5) |  |  |  |  | core | met |
+| calibration_offset_pedestal | Pedestal after trim with 5 mV of either sign added at X | 1 max | mV | 0.09358 (injection=-5), 0.2865 (injection=5) |  |  |  |  | core | met |
+| ota_gain_low | OTA open-loop DC gain with OUT held at 0.3 V, loaded as in hold | 66 min | dB | 85.02 | 86.27 | 78.85 | 78.78 |  | schematic | met |
+| ota_gain_high | OTA open-loop DC gain with OUT held at 0.8 V, loaded as in hold | 66 min | dB | 80.5 | 78.75 | 68.98 | 78.13 |  | schematic | met |
+| ota_branch | Current of the OTA output branch, the lower of OUT at 0.3 and 0.8 V | 4 to 5 | uA | 4.467 | 4.201 | 4.882 | 4.887 |  | schematic | met |
+| stability_mismatch | Phase margin of the OTA loop, the lower of track and hold, fixed-seed mismatch run on the extracted core | 60 min | deg |  |  |  |  | 68.14 to 70.41 (30 seeds) | core | met |
+| core_settle | Bus A against channel 0's source at the sampling instant after a 0.5 V step up or down (drawn core alone) | 20 max | uV | 0.3609 | 0.2449 | 0.4533 | 6.216 |  | core alone | met |
+
+Notes on the table:
+- The pre-trim pedestal is small (about 0.08 mV) because S_az's charge is the same for every channel and the autozero cancels the OTA's offset, so the calibration lands on code 31 or 32 (seven of the 14 pedestal runs each). The calibration bench adds a known 5 mV of either sign at X through a 14.2 fF capacitor from a step source (the circuit itself is unchanged), and the search then lands on code 44 at -5 mV and code 18 at +5 mV, each the code that the search's rule aims at or one below it; the pedestal after trim stays under 0.29 mV.
+- The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The row holds the estimate at OUT (`estimate_uv`). The noise bench prints the estimate on the SAR's DAC plate beside it (`dac_estimate_uv`, with the DAC switch's kT/C): 73.6 to 102.8 uVrms over the four corners, at most the OUT figure at each.
+- The phase margin row is the lower of track and hold, each with the comparator idle and enabled. The stability bench prints the gain margin beside it (no row holds it): at least 19.15 dB at ss_cold and 19.48 dB over the 30 seeds, with unity gain at 4.75 to 10.9 MHz. The OTA rows hold its gain with OUT at 0.3 and 0.8 V, loaded as in hold.
+
+## The drawn core
+
+layout/richold_core.py draws richold_core in one KLayout Python script from the kit's PCells (cmim, nmos, pmos, taps), placed and wired by the script, and `make layout` writes build/gds/richold_core.gds. doc/richold_core.png is made from it by layout/render_png.py.
+
+![richold_core](doc/richold_core.png)
+
+- 131.41 um by 79.98 um, 10 510 um2 (signoff's figure richold_core.area_um2 in the results' run).
+- DRC: zero errors. LVS: matched against spice/richold_core.spice. Extraction: capacitance only. The core's own row holds bus A against channel 0's source at the sampling instant after 0.5 V steps: 0.36, 0.24, 0.45 and 6.2 uV at tt, ss_cold, ss_hot and ff_hot (at most 20 uV). All from the results' run (signoff/core.toml, SIGNOFF PASS).
+- The planted layout fault (tests/faults/trim_plates_swapped.patch: trim bits 2 and 1 on each other's plate) fails LVS in the same run.
+- Ch is 16 units of 10.66 um, common-centroid with a ring of dummies; metal plates under fourteen of them add about 0.62 pF from X to A, so that Ch holds the same share of edge and fringe as a trim unit and the trim step follows the cap corners with it. Bit 5 is interleaved with the fixed array and with bits 4 to 0, and the fixed array takes the outer ring. The two channel cells are the same drawing with the same route to bus A, and S_az sits beside its dummy in the same orientation.
+
+Coupling onto X from each driven net, read from the extraction by `make coupling` at commit c0eade5 (the core is unchanged since) (meas/coupling.py, target below 0.1 fF each):
+
+| net | coupling onto X (fF) |
+|---|---|
+| OUT | 0.432 (misses the target: the facing drain and source strips of S_az's PCell) |
+| PH1E_B (S_az dummy's gate) | 0.079 |
+| PH1E | 0.037 |
+| PH1, PH2, SEL0, PRE0, SEL16, PRE16 | 0 |
+| channel 0 GATE and TOP, reference channel GATE and TOP | 0 |
+| each coded trim unit's plate (the unit's own fringe, part of its step) | 0.255 a unit, bit to bit within 0.18% |
+| each fixed trim unit's plate | 0.237 a unit |
+
+The OUT coupling adds 0.43 fF to Ch in hold, a gain error of 1.3e-4; it stays listed as missed.
+
+## Simulation settings
+
+Every whole-circuit bench and the trim bench run at `method=gear reltol=1e-4 vntol=1e-7 trtol=7`, with `set xtrtol=7` so that the logic's XSPICE devices do not force trtol to 1, a 20 ns step ceiling, and `uic` from power-up (no operating point). The bench clock (benches/clock.inc) has breakpoints every 1 ns from 3 to 24 ns after each edge: the boost capacitor and its nodes float for a moment in each switching transition, a Newton iteration across one with a step of 2 to 3.5 ns diverged, and the kit's PSP model, which has no voltage limiting, returned NaN, from which ngspice could not recover. The block benches keep reltol 1e-5 (comparator, chan, phase, core) and the noise, stability and chan benches find their operating point directly (nodesets and node damping; in the chan bench the idle cells' leakage-held nodes start at VSS). The failure notes (doc/failures.md) give each step and what was tried.
+
+Each whole-circuit figure at tt and ss_hot, compared once with the earlier tolerance (reltol 1e-5, vntol 1e-7, trtol forced to 1 by the XSPICE devices; the trim bench has none, so its trtol was 7). The reference runs are `signoff sim` at that tolerance on the circuit of commit 2d45823, which the results' commit leaves unchanged; the new figures are from the results' run. Each move is under a tenth of its margin to the limit.
+
+| figure | limit | corner | reference tolerance | this run | move | tenth of the margin |
+|---|---|---|---|---|---|---|
+| frame error (mV) | 1 max | tt | 0.08884 | 0.08898 | 0.00014 | 0.091 |
+| | | ss_hot | 0.04137 | 0.04154 | 0.00017 | 0.096 |
+| supply current (uA) | 100 max | tt | 50.2195 | 50.2197 | 0.0002 | 5.0 |
+| | | ss_hot | 50.8221 | 50.8221 | 0.0000 | 4.9 |
+| residual (mV) | 0.5 max | tt | 0.005167 | 0.005191 | 0.000024 | 0.0495 |
+| | | ss_hot | 0.004621 | 0.004872 | 0.000251 | 0.0495 |
+| pedestal after trim (mV) | 1 max | tt | 0.19315 | 0.19379 | 0.00064 | 0.081 |
+| | | ss_hot | 0.18721 | 0.18768 | 0.00047 | 0.081 |
+| pre-trim pedestal (mV) | reported | tt | 0.08298 | 0.08281 | 0.00017 | no limit |
+| | | ss_hot | 0.07643 | 0.07635 | 0.00008 | no limit |
+| calibration (clocks) | 32 max | tt, ss_hot | 19, 19 | 19, 19 | 0 | 1.3 |
+| THD (dBc) | -60 max | tt | -86.789 | -86.728 | 0.061 | 2.7 |
+| | | ss_hot | -90.560 | -90.546 | 0.014 | 3.1 |
+| trim step (mV) | 0.4 max | tt | 0.39463 | 0.39486 | 0.00023 | 0.00054 |
+| | | ss_hot | 0.39494 | 0.39531 | 0.00037 | 0.00051 |
+| trim range (mV) | 12 min | tt | 12.2285 | 12.2284 | 0.0001 | 0.023 |
+| | | ss_hot | 12.2396 | 12.2396 | 0.0000 | 0.024 |
+| calibration at -5 mV: code, pedestal after trim (mV) | 1 code, 1 max | tt | 44, 0.09248 | 44, 0.09358 | 0, 0.0011 | 0.091 (pedestal) |
+| calibration at +5 mV: code, pedestal after trim (mV) | 1 code, 1 max | tt | 18, 0.28556 | 18, 0.28648 | 0, 0.0009 | 0.071 (pedestal) |
+
+The calibration rows are set at tt only. Their code error is 0 at -5 mV and 1 at +5 mV in both runs, by the rule that meas/calibration.py now applies to the printed pre-trim pedestal (the reference run printed an earlier definition). The trim step at ss_hot uses 72% of its allowance, the closest of all. The reference runs cost 749 s (frame, tt), 1112 s (residual, tt), 1879 s (pedestal, tt), 1156 s (THD, tt) and 331 s (trim, tt) of CPU, against 224, 305, 563, 516 and 155 s of wall time a run in the results' run with eight runs sharing the machine.
+
+The THD bench runs on a lighter fixture (benches/thd.sp): the logic's static levels in single-channel mode stand in for the logic, and each of the 14 idle channels outside the core is its main switch with its gate clamp and gate wiring, while every device that the signal and the clock pass through, the SAR load and the rest of richold_top is kept. At tt it gives -86.728 dBc (results' run); the whole circuit with the logic in d_cosim (benches/thd_whole.sp, `make thd-whole`, commit 27be16f, same circuit) gives -86.741 dBc, at 1254 s of CPU against 516 s of wall time for the fixture's run; they differ by 0.013 dB.
 
 ## Use
 
@@ -70,42 +161,55 @@ make frame          # the whole circuit over one 16-channel frame at tt
 make test           # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make BENCH CORNER=ss_cold` runs any other bench at one corner (frame, residual, pedestal, thd, noise, stability, comparator, trim, chan, phase), and `make logic-bench` runs the logic testbench in Icarus. A missing tool, kit or d_cosim library stops `make` with a message that names it.
+`make BENCH CORNER=ss_hot` runs any other bench at one corner (frame, residual, pedestal, calibration, thd, noise, stability, ota, comparator, trim, chan, phase), `make core` runs the drawn core's own bench, `make coupling` lists the couplings onto X from the core's extraction, `make thd-whole` runs the whole-circuit THD comparison, and `make logic-bench` runs the logic testbench in Icarus. A missing tool, kit or d_cosim library stops `make` with a message that names it.
 
-The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off. `signoff run` ends with one verdict line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
+The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Verilog 13, KLayout's Python module (installed by `.ci/run` with pip), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off, which the project needs and does not change. `signoff run` ends with one verdict line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
 
 ## Files
 
 | path | contents |
 |---|---|
-| spice/ | one subcircuit a file: richold_chan, richold_hold, richold_trim, richold_ota, richold_comp, richold_bias, richold_phase, and the top level richold_top |
+| spice/ | one subcircuit a file: richold_chan (with its wired wrapper richold_chan_wired), richold_hold, richold_trim, richold_ota, richold_comp, richold_bias, richold_phase, the drawn core richold_core and the top level richold_top |
+| layout/ | richold_core.py, the core's layout script, and render_png.py, which draws doc/richold_core.png from its GDS |
 | rtl/richold_ctrl.sv | channel sequencer and trim search, synthesisable |
 | sim/richold_ctrl_cosim.sv | the shell that ngspice's d_cosim loads |
 | tb/richold_ctrl_tb.sv | self-checking logic testbench |
-| benches/ | ngspice decks, one a bench; whole.inc and sar_load.inc are the shared whole-circuit fixture and SAR load |
+| benches/ | ngspice decks, one a bench; whole.inc, clock.inc and sar_load.inc are the shared whole-circuit fixture, clock and SAR load |
 | meas/ | measurements read by the benches' post scripts, tested under tests/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table and failure notes |
+| tests/ | pytest tests, planted faults (tests/faults/) and garbled inputs (tests/cases/) |
+| signoff/ | the configurations (richold.toml of kind models, core.toml of kind analog), the locked limits and the pending list |
+| doc/ | design review table, failure notes and the layout picture |
 
-## Simulation cost
+## Not done yet
 
-A 4-slot whole-circuit run at tt (reset, logic idle, 516 MOS) took 28.3 s of analysis for 3130 time points, so a slot costs about 7 s and 780 time points. That was plain ngspice on the frame deck that signoff wrote at tt with reltol = 1e-4 (commit c5aeec0 and later block versions, stopped after 4 slots). At that tolerance the frame bench (27.6 slots) took 3 min 57 s, the residual bench (38.6 slots) 5 min 52 s, the pedestal bench (68.6 slots) 10 min 45 s and the THD bench (139.6 slots) 23 min 26 s at tt, each as one `signoff sim` run on one thread while other simulations shared the machine. Every simulation now runs at reltol = 1e-5 and vntol = 1e-7, which costs about 1.8 times as much (the residual bench at ff_hot took 628 s of CPU against 339 s at reltol = 1e-4).
+signoff/pending lists what is open, and CI prints it: the real-number model and its row, the three rows of the logic's OpenROAD flow, and the trim wiring fault that comes with the model. Two findings of this section are open as well: the coupling of 0.43 fF from OUT onto X (target 0.1 fF), and the CI budget below.
 
 ## CI record
 
-`.ci/run` ran once in full, in a clean clone of commit 5375b6e with an empty HOME, and took 77 min of wall time (448 min of CPU) on an 8-core machine, against the 30 min that we aim at. pytest passed 50 tests. In `signoff run` the spec check took 70.7 min and the faults check 6.2 min, with signoff running eight simulations at once. The wall time of each run, with eight sharing the machine, was:
+`.ci/run` ran on a clean clone of commit d0fb7a9 with an empty HOME (`env -i` with PATH and PDK_ROOT only) on an 8-core machine, under GNU time, which counts the CPU of every child it waits for. It exited 0.
 
-| bench | runs | wall time of one run |
+| measure | this run | budget |
 |---|---|---|
-| frame | 3 corners | 8.6 to 9.0 min |
-| residual | 3 corners | 12.3 to 13.1 min |
-| pedestal | 3 corners and 10 seeds | 20.1 to 22.4 min |
-| thd | 3 corners | 34.9 to 36.2 min |
-| trim | 3 corners | 3.4 to 3.5 min |
-| comparator | 3 corners and 30 seeds | 0.9 to 1.0 min |
-| stability, noise, chan, phase | 3 corners each | under 1 min |
-| logic | once | under 1 s |
+| wall time | 33 min 46 s | 30 min on 8 cores |
+| CPU, user plus system | 13 646.8 + 37.7 s = 228.1 CPU-minutes | 150 CPU-minutes |
 
-Both planted faults were caught: the boost capacitor's bottom plate on VSS raised the frame error at tt to 259 mV (measured in an earlier run of the same patch), and the search decision that ignores SWAP failed 8 cases of the logic bench.
+Both are over the budget. A 2-core machine would need at least 114 minutes of wall time, at the edge of the 120-minute CI limit. The failure notes give the cost analysis and the tolerances tried: the pedestal bench alone takes 127 of the 224 simulation minutes, and no setting that kept every run converging cut it by more than 15%. This stays open.
 
-That run ended in SIGNOFF FAIL on one item besides the pending ones: comparator sample 28 stopped with "timestep too small" at node IBIAS, because the project's vntol of 1e-7 had reached the comparator bench. The bench now keeps the default vntol, and `signoff sim signoff/richold.toml comparator --corner tt --samples 30` then ran all 30 samples (sigma 1.41 mV), and the three corners ran too (offset -0.11 to 0.10 mV). The whole CI was not run again after that change. Every other row is met or stands in `signoff/pending`: the model row, the three flow rows, the drawn core, and the trim and layout faults, which are not built yet.
+pytest passed 81 tests. signoff/core.toml: SIGNOFF PASS (extraction, LVS, DRC, the core_settle row at four corners, and the planted layout fault caught by LVS). signoff/richold.toml: SIGNOFF OPEN, with spec 32 of 36 items passed in 1814 s; the four open items are the model row and the three flow rows, each on signoff/pending. Faults 2 of 2 in 183 s: the boost capacitor's bottom plate on VSS fails function_tt, and the search decision that ignores SWAP fails logic_bench. No bench fell back to a transient operating point.
+
+Time of each run, with eight runs sharing the machine (from the run folders' file times):
+
+| bench | runs | each | sum |
+|---|---|---|---|
+| pedestal | 4 corners, 10 seeds | 509 to 574 s | 127.1 min |
+| thd | 4 corners | 490 to 518 s | 34.0 min |
+| residual | 4 corners | 305 to 313 s | 20.7 min |
+| frame | 4 corners | 205 to 224 s | 14.4 min |
+| trim | 4 corners | 153 to 157 s | 10.3 min |
+| calibration | 2 at tt | 218 to 224 s | 7.4 min |
+| comparator | 30 seeds | 10 s | 5.0 min |
+| stability | 4 corners, 30 seeds | 5 to 7 s | 3.5 min |
+| phase, chan, ota, noise | 4 corners each | 1 to 15 s | 1.7 min |
+| logic | once | under 1 s | |
+
+An earlier run of the same kind on commit c0eade5, whose chan bench still fell back to a transient operating point at tt and ss_cold, took 34 min 21 s and 230.7 CPU-minutes, with the same figures apart from the chan bench's. The commits after d0fb7a9 add this README, doc/results_table.py and the measured figures in the failure notes and the review table; `make test` runs none of them.

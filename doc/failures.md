@@ -130,7 +130,7 @@ Each note gives what failed, the cause and the fix, in the order met.
 - A whole-circuit slot cost about 10 s of CPU at reltol 1e-4 with xtrtol 7 and a 10 ns step ceiling, and 27 s at the earlier reltol 1e-5 with trtol 1.
   Cause: the truncation control, and the edges, which take about 400 points of a slot. reltol also sets how closely Newton converges (0.05 mV at 0.5 V for 1e-4), so it stays at 1e-4.
   Fix: reltol 1e-4, vntol 1e-7, trtol and xtrtol 7, a 20 ns step ceiling and no operating point. A trtol and xtrtol of 20 with a 50 ns ceiling halved the cost again, but two of ten whole-circuit runs then diverged inside the breakpoint windows (the frame at ss_hot, the calibration at tt), and with 1.5 ns between breakpoints the frame at tt stopped too. Both failed runs passed at trtol 7 with vntol 1e-7.
-- The clean-clone CI of commit c0eade5 took 230.7 CPU-minutes and 34.3 minutes of wall time on 8 cores, against 150 CPU-minutes and 30 minutes.
+- The clean-clone CI of commit c0eade5 took 230.7 CPU-minutes and 34.3 minutes of wall time on 8 cores, against 150 CPU-minutes and 30 minutes (commit d0fb7a9: 228.1 CPU-minutes and 33.8 minutes).
   Cause: the pedestal bench runs 14 times (four corners and ten seeds) for 69 slots each, 533 to 581 s a run and 130 of the 227 simulation CPU-minutes; THD takes 35, residual 20, frame 14 and trim 10. A whole-circuit Newton iteration costs 3.3 to 3.7 ms, 90% of it in the model evaluation of about 600 PSP devices, 336 of them in the 15 channel cells outside the core and S_fb, and a slot takes about 2400 iterations (567 accepted and 125 rejected time points at 3.5 iterations each, frame bench at ss_hot: 66 823 iterations in 246 s).
   Tried on that frame run: an iteration limit of 25, abstol 1e-10, vntol 1e-6 and a clock without the extra breakpoints each changed the iteration count by under 3%, trtol and xtrtol 10 by -5%, reltol 2e-4 by -13% and chgtol 1e-13 by -27%. With chgtol 1e-13 the pedestal bench at tt and three seeds cost 15% less, but the trim bench at ss_hot stopped with "trouble with node vref", the same divergence as with trtol 20 and with 1.5 ns between breakpoints (above).
   Not fixed. The budget needs the pedestal bench about 2.7 times cheaper with everything else unchanged, which no tolerance that keeps every run converging gives. What remains is fewer device evaluations a slot or a model with voltage limiting.
