@@ -182,7 +182,7 @@ The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Ver
 
 ## Not done yet
 
-signoff/pending lists what is open, and CI prints it: the real-number model and its row, the three rows of the logic's OpenROAD flow, and the trim wiring fault that comes with the model. Two findings of this section are open as well: the coupling of 0.43 fF from OUT onto X (target 0.1 fF), and the CI budget below.
+signoff/pending lists what is open, and CI prints it: the real-number model and its row, the three rows of the logic's OpenROAD flow, and the trim wiring fault that comes with the model. Two more findings are open: the coupling of 0.43 fF from OUT onto X (target 0.1 fF), and the CI budget below.
 
 ## CI record
 
