@@ -174,7 +174,7 @@ The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Ver
 | rtl/richold_ctrl.sv | channel sequencer and trim search, synthesisable |
 | sim/richold_ctrl_cosim.sv | the shell that ngspice's d_cosim loads |
 | tb/richold_ctrl_tb.sv | self-checking logic testbench |
-| benches/ | ngspice decks, one a bench; whole.inc, clock.inc and sar_load.inc are the shared whole-circuit fixture, clock and SAR load |
+| benches/ | ngspice decks, one a bench; whole.inc, clock.inc and sar_load.inc are the shared whole-circuit fixture, clock and SAR load, and small_signal.inc and sar_load_static.inc the shared fixture and SAR load of the stability and noise benches |
 | meas/ | measurements read by the benches' post scripts, tested under tests/ |
 | tests/ | pytest tests, planted faults (tests/faults/) and garbled inputs (tests/cases/) |
 | signoff/ | the configurations (richold.toml of kind models, core.toml of kind analog), the locked limits and the pending list |
