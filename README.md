@@ -212,4 +212,4 @@ Time of each run, with eight runs sharing the machine (from the run folders' fil
 | phase, chan, ota, noise | 4 corners each | 1 to 15 s | 1.7 min |
 | logic | once | under 1 s | |
 
-An earlier run of the same kind on commit c0eade5, whose chan bench still fell back to a transient operating point at tt and ss_cold, took 34 min 21 s and 230.7 CPU-minutes, with the same figures apart from the chan bench's. The commits after d0fb7a9 add this README, doc/results_table.py and the measured figures in the failure notes and the review table; `make test` runs none of them.
+An earlier run of the same kind on commit c0eade5, whose chan bench still fell back to a transient operating point at tt and ss_cold, took 34 min 21 s and 230.7 CPU-minutes, with the same figures apart from the chan bench's. The commits after d0fb7a9 add this README, doc/results_table.py and the measured figures in the failure notes and the review table, which `make test` does not run, and commit 148a814 moves the stability and noise benches' common subcircuits into benches/small_signal.inc without changing them; after it, `signoff sim` of both benches at tt gave the same figures as the CI run (noise 88.5231 uVrms, phase margin 69.974 deg). The whole CI was not run again after that commit.
