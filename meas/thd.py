@@ -25,16 +25,33 @@ def thd_dbc(record, cycles, harmonics=10):
     return 10 * np.log10(power / fundamental) if power > 0 else -300.0
 
 
-def thd_figures(table, channel_wanted, points, skip, cycles):
+def record_gain(record, source):
+    """Least-squares gain of the held record against its source."""
+    record = np.asarray(record, dtype=float)
+    source = np.asarray(source, dtype=float)
+    swing = source - source.mean()
+    if np.sqrt(np.mean(swing ** 2)) < 1e-6:
+        raise MeasurementError("the source does not move over the record")
+    return float(np.sum((record - record.mean()) * swing) / np.sum(swing ** 2))
+
+
+def thd_figures(table, channel_wanted, points, skip, cycles, gain_tolerance=0.01):
     edges, channel, out, vin = held_samples(table)
     if np.any(channel != channel_wanted):
         raise MeasurementError(f"a held sample is not from channel {channel_wanted}")
     if len(out) < skip + points:
         raise MeasurementError(f"{len(out)} held values, the record needs {skip + points}")
     record = out[skip:skip + points]
+
+    # a record at the wrong gain can still have low THD
+    gain = record_gain(record, vin[skip:skip + points])
+    if abs(gain - 1) > gain_tolerance:
+        raise MeasurementError(f"record gain {gain:.4f} against the source, more than {gain_tolerance:.0%} from 1")
+
     return {
         "thd_dbc": thd_dbc(record, cycles),
         "amplitude_mv": 1e3 * (record.max() - record.min()) / 2,
+        "gain": gain,
     }
 
 
