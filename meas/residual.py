@@ -19,8 +19,28 @@ def per_frame(channel, out, judged):
     return values
 
 
+def check_steps(channel, vin, stepped, steady, step=0.5, tolerance=0.01):
+    """The channel held before each judged one moves by step between frames, or not at all."""
+    for name in list(stepped) + list(steady):
+        places = np.flatnonzero(channel == name)[:2]
+        if len(places) < 2 or places[0] == 0:
+            raise MeasurementError(f"channel {name} has no held predecessor in two frames")
+        if abs(vin[places[1]] - vin[places[0]]) > tolerance:
+            raise MeasurementError(f"the source of channel {name} moves between frames")
+        wanted = (0.0, step) if name in stepped else (0.0, 0.0)
+        for frame, place in enumerate(places):
+            if channel[place - 1] != (name - 1) % 16:
+                raise MeasurementError(f"channel {channel[place - 1]} is held before channel {name}")
+            gap = abs(vin[place - 1] - vin[place])
+            if abs(gap - wanted[frame]) > tolerance:
+                raise MeasurementError(
+                    f"before channel {name} in frame {frame + 1} the source steps by {gap:.3f} V, "
+                    f"the bench puts {wanted[frame]:.3f} V")
+
+
 def residual_figures(table, stepped, steady):
     edges, channel, out, vin = held_samples(table)
+    check_steps(channel, vin, stepped, steady)
     values = per_frame(channel, out, list(stepped) + list(steady))
     change = {name: abs(second - first) for name, (first, second) in values.items()}
     return {
