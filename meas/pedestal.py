@@ -34,6 +34,15 @@ def pretrim_mv(table, release):
     return 1e3 * held[0]
 
 
+def check_levels(channel, vin, levels, tolerance=0.001):
+    """Every channel is held at every level of the bench."""
+    for name in range(16):
+        mine = vin[channel == name]
+        for level in levels:
+            if not np.any(np.abs(mine - level) < tolerance):
+                raise MeasurementError(f"channel {name} is never held at {level} V")
+
+
 def pedestal_figures(table, expected):
     edges, channel, out, vin = held_samples(table)
     if len(edges) < expected:
@@ -58,12 +67,21 @@ def pedestal_figures(table, expected):
     }
 
 
+def scan_figures(table, expected, levels):
+    """Pedestal figures of a bench that holds every channel at every level."""
+    edges, channel, out, vin = held_samples(table)
+    check_levels(channel, vin, levels)
+    return pedestal_figures(table, expected)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default=run_file("pedestal.txt"))
     parser.add_argument("--expect", type=int, required=True, help="valid samples the bench must give")
+    parser.add_argument("--levels", type=lambda text: [float(item) for item in text.split(",")], required=True,
+                        help="input levels at which every channel is held, V")
     args = parser.parse_args()
-    report(pedestal_figures(load_table(args.data, PEDESTAL_COLUMNS), args.expect))
+    report(scan_figures(load_table(args.data, PEDESTAL_COLUMNS), args.expect, args.levels))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.pedestal import PEDESTAL_COLUMNS, pedestal_figures
+from meas.pedestal import PEDESTAL_COLUMNS, check_levels, pedestal_figures
 from meas.sampling import MeasurementError, load_table
 from helpers import FIRST_TRIAL, LEVELS, VREF, pedestal_table, scan_table, write_table
 
@@ -51,3 +51,19 @@ def test_missing_reference_column_fails(tmp_path):
     path = write_table(str(tmp_path / "p.txt"), columns)
     with pytest.raises(MeasurementError, match=r"v\(vref\) is missing"):
         load_table(path, PEDESTAL_COLUMNS)
+
+
+def test_every_channel_at_every_level():
+    channel = np.tile(np.arange(16), 3)
+    vin = np.repeat([0.3, 0.55, 0.8], 16)
+    check_levels(channel, vin, [0.3, 0.55, 0.8])
+
+
+@pytest.mark.parametrize("missing", [(5, 0.55), (15, 0.8), (0, 0.3)])
+def test_channel_missing_a_level_fails(missing):
+    channel = np.tile(np.arange(16), 3)
+    vin = np.repeat([0.3, 0.55, 0.8], 16)
+    name, level = missing
+    vin[(channel == name) & np.isclose(vin, level)] = 0.5
+    with pytest.raises(MeasurementError, match=f"channel {name} is never held at {level} V"):
+        check_levels(channel, vin, [0.3, 0.55, 0.8])
