@@ -134,6 +134,11 @@ Each note gives what failed, the cause and the fix, in the order met.
   Cause: the pedestal bench runs 14 times (four corners and ten seeds) for 69 slots each, 533 to 581 s a run and 130 of the 227 simulation CPU-minutes; THD takes 35, residual 20, frame 14 and trim 10. A whole-circuit Newton iteration costs 3.3 to 3.7 ms, 90% of it in the model evaluation of about 600 PSP devices, 336 of them in the 15 channel cells outside the core and S_fb, and a slot takes about 2400 iterations (567 accepted and 125 rejected time points at 3.5 iterations each, frame bench at ss_hot: 66 823 iterations in 246 s).
   Tried on that frame run: an iteration limit of 25, abstol 1e-10, vntol 1e-6 and a clock without the extra breakpoints each changed the iteration count by under 3%, trtol and xtrtol 10 by -5%, reltol 2e-4 by -13% and chgtol 1e-13 by -27%. With chgtol 1e-13 the pedestal bench at tt and three seeds cost 15% less, but the trim bench at ss_hot stopped with "trouble with node vref", the same divergence as with trtol 20 and with 1.5 ns between breakpoints (above).
   Not fixed. The budget needs the pedestal bench about 2.7 times cheaper with everything else unchanged, which no tolerance that keeps every run converging gives. What remains is fewer device evaluations a slot or a model with voltage limiting.
+- A third set of trials, on the first 15 slots of the pedestal deck at ss_cold (supply ramp, reset and the start of calibration, CI settings, commit 0c592b2), measured where the time goes. The reference run took 128.3 s (37 530 iterations, 8 542 accepted and 1 938 rejected points).
+  - `perf` over the first 6 us: 54% in the PSP evaluation itself and 18% more in its pow, log and exp calls, 4% in loading its Jacobian, the matrix factor and solve together under 5%.
+  - Trapezoidal integration: 111.1 s (-13%). Without the 1 ns breakpoints: 121.8 s (-5%) with more rejected points. Both together stopped at 19.5 us with "timestep too small", which is the divergence that the breakpoints cure. trtol and xtrtol 10 with trapezoidal integration were slower than 7.
+  - Over 6 slots, each part taken out in turn (for the count only, not a circuit): without the 14 idle channel cells outside the core the run took 20.1 s against 43.4 s with the same 13 092 iterations, so those cells cost 53% of the time and none of the steps. With ideal phase sources in place of the phase generator the iterations fell by 30% and the rejected points by 62%. Without the comparator they fell by 3%, and without the SAR load not at all.
+  Not fixed. The cost a slot is set by the PSP evaluations of the idle channel cells, which no setting can skip, and by the number of transitions that the phase generator makes. The levers that remain are a channel cell with fewer devices and a phase generator with fewer sequential transitions, each a change of a verified block, and neither gives the 2.7 times alone.
 
 ## Comparator (richold_comp)
 
