@@ -9,6 +9,7 @@ BENCHES := frame residual pedestal calibration thd noise stability ota comparato
 COSIM := build/rtl/richold_ctrl_cosim.vvp
 LOGIC_TB := build/rtl/richold_ctrl_tb.vvp
 RTL := rtl/richold_ctrl.sv
+MODEL := rtl/richold_model.sv
 
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -34,9 +35,9 @@ $(COSIM): sim/richold_ctrl_cosim.sv $(RTL) | tools
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ sim/richold_ctrl_cosim.sv $(RTL)
 
-$(LOGIC_TB): tb/richold_ctrl_tb.sv $(RTL) | tools
+$(LOGIC_TB): tb/richold_ctrl_tb.sv $(RTL) $(MODEL) | tools
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ tb/richold_ctrl_tb.sv $(RTL)
+	iverilog -g2012 -o $@ tb/richold_ctrl_tb.sv $(RTL) $(MODEL)
 
 logic-bench: $(LOGIC_TB)
 	vvp -n $(LOGIC_TB)

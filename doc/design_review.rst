@@ -221,17 +221,25 @@ covers it.
        nothing until the synthesised logic is simulated.
      - chan, stability, noise and whole-circuit benches
    * - D13
-     - The README's figures came from mixed runs, and the residue after trim
-       was put down to the OTA's gain.
+     - The README's figures came from mixed runs, the residue after trim
+       was put down to the OTA's gain, and the logic read CAL_EN at the
+       third PH2 edge after reset release instead of at the release.
      - minor
-     - The README's figures each name their run. The datasheet work follows.
-     - README results table
+     - The README's figures each name their run. CAL_EN is taken at the
+       PH2 edge that releases the reset synchroniser and held until the
+       next reset. The datasheet work follows.
+     - README results table; logic bench cases that change CAL_EN one edge
+       after the release
    * - D14
      - The logic bench lacks resets in mid-calibration and mid-scan, changes
-       of MODE and CH during the search, and a noisy comparator.
+       of MODE and CH during the search, and a noisy comparator. CHAN cannot
+       name the reference channel during calibration.
      - minor
-     - open: comes with the logic bench around the model
-     - none yet
+     - The bench runs the logic around the model without noise, with those
+       cases and the calibration over pedestals, offsets and code
+       boundaries. CHAN holds 0 while CAL_DONE is low. The noisy comparator
+       is in the model's calibration record (make calibration).
+     - logic bench; make calibration
    * - D15
      - The trim step was judged at the corners only, and a 1.32 um2 unit has
        a mismatch sigma of about 0.87%.

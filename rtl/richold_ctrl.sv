@@ -4,7 +4,7 @@
 module richold_ctrl (
   input  logic        ph2,        // hold phase, rising edge starts each hold
   input  logic        rst_n,      // asynchronous reset
-  input  logic        cal_en,     // taken once at reset release
+  input  logic        cal_en,     // taken once, at the synchroniser's release
   input  logic        mode,       // 0 scan, 1 single channel
   input  logic [3:0]  ch,
   input  logic        comp,       // SR latch output of the comparator
@@ -13,7 +13,7 @@ module richold_ctrl (
   output logic [5:0]  trim,
   output logic        swap,
   output logic        cmp_en,     // comparator bias and strobe enable
-  output logic [3:0]  chan,       // channel held from this edge
+  output logic [3:0]  chan,       // channel held from this edge, 0 during calibration
   output logic        cal_done
 );
 
@@ -34,6 +34,19 @@ module richold_ctrl (
       rst_meta <= 1'b1;
       rst_sync <= rst_meta;
     end
+  end
+
+  // CALIBRATION ENABLE
+  // CAL_EN is loaded on the edges that release the synchroniser and frozen
+  // from the one that raises rst_sync, so a later change waits for the next
+  // reset and can never move the code while CAL_DONE is high.
+  logic cal_taken;
+
+  always_ff @(posedge ph2 or negedge rst_n) begin
+    if (!rst_n)
+      cal_taken <= 1'b0;
+    else if (!rst_sync)
+      cal_taken <= cal_en;
   end
 
   // STATE
@@ -85,7 +98,7 @@ module richold_ctrl (
     case (state)
       IDLE: begin
         pre_valid_next = 1'b1;
-        if (cal_en) begin
+        if (cal_taken) begin
           state_next     = SETUP;
           pre_index_next = REF;
           cmp_en_next    = 1'b1;
@@ -164,7 +177,7 @@ module richold_ctrl (
       swap       <= swap_next;
       cmp_en     <= cmp_en_next;
       cal_done   <= cal_done_next;
-      chan       <= sel_index[3:0];
+      chan       <= (sel_index == REF) ? 4'd0 : sel_index[3:0];
       // one-hot outputs straight from flops, so SEL and PRE never glitch
       sel        <= sel_valid_next ? 17'd1 << sel_index_next : 17'd0;
       pre        <= pre_valid_next ? 17'd1 << pre_index_next : 17'd0;

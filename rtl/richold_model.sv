@@ -84,7 +84,10 @@ module richold_model #(
 
   // HOLD
   // The trim plates move with PH2, so the code present during hold counts.
-  always @* out = held(sampled_v, trim, sample_noise_v);
+  // The parameters are listed because Icarus leaves what a function reads
+  // out of @*, and a testbench may change them between runs.
+  always @(sampled_v, trim, sample_noise_v, p0_mv, gain_error, step_mv)
+    out = held(sampled_v, trim, sample_noise_v);
 
   // COMPARATOR
   // Strobed as CLK rises during calibration. The swap pair reverses the

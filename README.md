@@ -27,11 +27,11 @@ The core, richold_core, is drawn: Ch (16 MIM units, common-centroid, in a ring o
 | IBIAS | in | bias current, 5 uA sunk into the IP, fed from VDD |
 | CLK | in | sample clock, 640 kHz, 50% duty, high is track |
 | RST_N | in | asynchronous reset, released through a two-stage synchroniser on PH2 |
-| CAL_EN | in | taken when reset is released; high runs the calibration, low keeps the neutral code 32 |
+| CAL_EN | in | taken at the PH2 edge that releases the reset synchroniser and ignored until the next reset; high runs the calibration, low keeps the neutral code 32 |
 | MODE | in | 0 scans all channels, 1 stays on channel CH; change it while CLK is high |
 | CH3..CH0 | in | channel for MODE = 1; change it while CLK is high |
 | OUT | out | held output, valid at the rising edge of CLK |
-| CHAN3..CHAN0 | out | channel held at that edge |
+| CHAN3..CHAN0 | out | channel held at that edge, and 0 while CAL_DONE is low (the reference channel during calibration) |
 | CAL_DONE | out | the trim code is final and the sample at the next rising edge of CLK is the first valid one, from a scanned channel |
 | TRIM5..TRIM0 | out | trim code in use |
 | VDD, VSS | supply | 1.14 to 1.26 V |
@@ -173,7 +173,8 @@ The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Ver
 | layout/ | richold_core.py, the core's layout script, and render_png.py, which draws doc/richold_core.png from its GDS |
 | rtl/richold_ctrl.sv | channel sequencer and trim search, synthesisable |
 | sim/richold_ctrl_cosim.sv | the shell that ngspice's d_cosim loads |
-| tb/richold_ctrl_tb.sv | self-checking logic testbench |
+| rtl/richold_model.sv | real-number model of the track-and-hold, comparator and phases |
+| tb/richold_ctrl_tb.sv | self-checking logic testbench around the model, with the reset test |
 | benches/ | ngspice decks, one a bench; whole.inc, clock.inc and sar_load.inc are the shared whole-circuit fixture, clock and SAR load, and small_signal.inc and sar_load_static.inc the shared fixture and SAR load of the stability and noise benches |
 | meas/ | measurements read by the benches' post scripts, tested under tests/ |
 | tests/ | pytest tests, planted faults (tests/faults/) and garbled inputs (tests/cases/) |
