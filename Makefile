@@ -8,13 +8,14 @@ CONFIG := signoff/richold.toml
 BENCHES := frame residual pedestal calibration thd noise stability ota comparator trim chan phase
 COSIM := build/rtl/richold_ctrl_cosim.vvp
 LOGIC_TB := build/rtl/richold_ctrl_tb.vvp
+RECORDS_TB := build/rtl/richold_records_tb.vvp
 RTL := rtl/richold_ctrl.sv
 MODEL := rtl/richold_model.sv
 
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tools layout coupling thd-whole logic-bench test pytest signoff core $(BENCHES)
+.PHONY: all rtl tools layout coupling thd-whole logic-bench linearity spectrum calibration-spread test pytest signoff core $(BENCHES)
 
 all: rtl
 
@@ -41,6 +42,22 @@ $(LOGIC_TB): tb/richold_ctrl_tb.sv $(RTL) $(MODEL) | tools
 
 logic-bench: $(LOGIC_TB)
 	vvp -n $(LOGIC_TB)
+
+# MODEL RECORDS
+# Too long for CI. Each writes its record and summary under build/model.
+$(RECORDS_TB): tb/richold_records_tb.sv $(RTL) $(MODEL) | tools
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ tb/richold_records_tb.sv $(RTL) $(MODEL)
+
+linearity: $(RECORDS_TB)
+	$(PYTHON) -m meas.linearity --out build/model/linearity
+
+spectrum: $(RECORDS_TB)
+	$(PYTHON) -m meas.spectrum --out build/model/spectrum
+
+# named apart from the calibration bench on transistors
+calibration-spread: $(RECORDS_TB)
+	$(PYTHON) -m meas.calibration_spread --out build/model/calibration_spread
 
 # LAYOUT
 # The script runs every time because it is quick and a planted fault patches it.
