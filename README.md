@@ -152,6 +152,30 @@ The calibration rows are set at tt only. Their code error is 0 at -5 mV and 1 at
 
 The THD bench runs on a lighter fixture (benches/thd.sp): the logic's static levels in single-channel mode stand in for the logic, and each of the 14 idle channels outside the core is its main switch with its gate clamp and gate wiring, while every device that the signal and the clock pass through, the SAR load and the rest of richold_top is kept. At tt it gives -86.728 dBc (results' run); the whole circuit with the logic in d_cosim (benches/thd_whole.sp, `make thd-whole`, commit 27be16f, same circuit) gives -86.741 dBc, at 1254 s of CPU against 516 s of wall time for the fixture's run; they differ by 0.013 dB.
 
+## Logic and model records
+
+The logic bench (`make logic-bench`) runs richold_ctrl in Icarus around the real-number model with its noise off. Each calibration code must equal the code that the model's equations give, with pre-trim pedestals from -12 to +12 mV, comparator offsets up to 6 mV (3 sigma of 2 mV), both sides of every code boundary and the step limits of 0.388 and 0.400 mV. The bench also covers the scan order, single-channel mode, PRE before SEL on every change of channel, CAL_EN low, CAL_EN changed after CAL_DONE and one edge after the reset release, resets in mid-calibration and mid-scan, and changes of MODE and CH during the search and on its last clock. Every sample taken with CAL_DONE high must be the held value of the channel that CHAN names, and CAL_DONE must come within 32 clocks of the reset release. A failed case is printed by name and counted in the figure `failures`. Unknown outputs are counted at every edge from the power-up reset on, which is asserted with CLK stopped (figure `unknown_outputs`).
+
+The records below are too long for CI and run the logic with the model. `make linearity`, `make spectrum` and `make calibration-spread` write each record and a summary, with the source of every parameter, under build/model. The parameters are those of the clean-clone CI run of commit d0fb7a9 (pre-trim pedestal, trim step and noise rows per corner, comparator offset sigma of 1.589 mV), with a comparator noise of 190 uVrms (design review D2) and no gain error until the trim bench measures it. All figures are from commit 94abbc5.
+
+| record | settings | result |
+|---|---|---|
+| linearity | 501 levels from 0.3 to 0.8 V on every channel, scan mode, noise off, tt | INL 1.1e-13 LSB (end-point line, LSB of 0.5 V / 512) |
+| spectrum | 15 kHz tone of 0.5 Vpp on channel 3, single-channel mode, 1024 coherent points at 640 kS/s, noise on (seed 1), tt | THD -85.45 dBc, SFDR 84.24 dB |
+
+The model has no nonlinear term, so the INL only confirms the record's path, and THD and SFDR are set by the sample noise in the harmonic bins.
+
+The calibration spread draws a comparator offset for each of 10 000 runs a corner and calibrates with comparator and sample noise. The pedestal after trim is taken at the trimmed code without sample noise.
+
+| corner | mean (mV) | sigma (mV) | worst (mV) | beyond 1 mV | codes reached |
+|---|---|---|---|---|---|
+| tt | -0.097 | 0.204 | 0.707 | 0 of 10 000 | 30 to 33 |
+| ss_cold | -0.093 | 0.203 | 0.715 | 0 of 10 000 | 30 to 33 |
+| ss_hot | -0.096 | 0.204 | 0.715 | 0 of 10 000 | 30 to 33 |
+| ff_hot | -0.101 | 0.205 | 0.706 | 0 of 10 000 | 30 to 33 |
+
+No run passes 1 mV at any corner. With 10 000 runs this bounds the fraction beyond 1 mV only to about 3e-4 (95% confidence), but the worst code is two steps from the reference level, still 0.29 mV inside the limit. Every calibration took 18 clocks.
+
 ## Use
 
 On a fresh machine of the project's kind, from the top of the repository:
@@ -161,7 +185,7 @@ make frame          # the whole circuit over one 16-channel frame at tt
 make test           # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make BENCH CORNER=ss_hot` runs any other bench at one corner (frame, residual, pedestal, calibration, thd, noise, stability, ota, comparator, trim, chan, phase), `make core` runs the drawn core's own bench, `make coupling` lists the couplings onto X from the core's extraction, `make thd-whole` runs the whole-circuit THD comparison, and `make logic-bench` runs the logic testbench in Icarus. A missing tool, kit or d_cosim library stops `make` with a message that names it.
+`make BENCH CORNER=ss_hot` runs any other bench at one corner (frame, residual, pedestal, calibration, thd, noise, stability, ota, comparator, trim, chan, phase), `make core` runs the drawn core's own bench, `make coupling` lists the couplings onto X from the core's extraction, `make thd-whole` runs the whole-circuit THD comparison, `make logic-bench` runs the logic testbench in Icarus, and `make linearity`, `make spectrum` and `make calibration-spread` run the model records. A missing tool, kit or d_cosim library stops `make` with a message that names it.
 
 The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Verilog 13, KLayout's Python module (installed by `.ci/run` with pip), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off, which the project needs and does not change. `signoff run` ends with one verdict line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
 
@@ -175,6 +199,7 @@ The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Ver
 | sim/richold_ctrl_cosim.sv | the shell that ngspice's d_cosim loads |
 | rtl/richold_model.sv | real-number model of the track-and-hold, comparator and phases |
 | tb/richold_ctrl_tb.sv | self-checking logic testbench around the model, with the reset test |
+| tb/richold_records_tb.sv | the model records' bench, run by meas/linearity.py, meas/spectrum.py and meas/calibration_spread.py |
 | benches/ | ngspice decks, one a bench; whole.inc, clock.inc and sar_load.inc are the shared whole-circuit fixture, clock and SAR load, and small_signal.inc and sar_load_static.inc the shared fixture and SAR load of the stability and noise benches |
 | meas/ | measurements read by the benches' post scripts, tested under tests/ |
 | tests/ | pytest tests, planted faults (tests/faults/) and garbled inputs (tests/cases/) |
