@@ -15,7 +15,7 @@ MODEL := rtl/richold_model.sv
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tools layout coupling thd-whole logic-bench linearity spectrum calibration-spread test pytest signoff core $(BENCHES)
+.PHONY: all rtl tools layout coupling thd-whole logic-bench linearity spectrum calibration test pytest signoff core $(addprefix sim-,$(BENCHES))
 
 all: rtl
 
@@ -55,8 +55,7 @@ linearity: $(RECORDS_TB)
 spectrum: $(RECORDS_TB)
 	$(PYTHON) -m meas.spectrum --out build/model/spectrum
 
-# named apart from the calibration bench on transistors
-calibration-spread: $(RECORDS_TB)
+calibration: $(RECORDS_TB)
 	$(PYTHON) -m meas.calibration_spread --out build/model/calibration_spread
 
 # LAYOUT
@@ -67,8 +66,8 @@ layout:
 	$(KLAYOUT_PYTHON) layout/richold_core.py
 
 # BENCHES AT ONE CORNER
-$(BENCHES): rtl layout
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+$(addprefix sim-,$(BENCHES)): sim-%: rtl layout
+	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 core: layout
 	signoff sim signoff/core.toml core --corner $(CORNER)

@@ -156,7 +156,7 @@ The THD bench runs on a lighter fixture (benches/thd.sp): the logic's static lev
 
 The logic bench (`make logic-bench`) runs richold_ctrl in Icarus around the real-number model with its noise off. Each calibration code must equal the code that the model's equations give, with pre-trim pedestals from -12 to +12 mV, comparator offsets up to 6 mV (3 sigma of 2 mV), both sides of every code boundary and the step limits of 0.388 and 0.400 mV. The bench also covers the scan order, single-channel mode, PRE before SEL on every change of channel, CAL_EN low, CAL_EN changed after CAL_DONE and one edge after the reset release, resets in mid-calibration and mid-scan, and changes of MODE and CH during the search and on its last clock. Every sample taken with CAL_DONE high must be the held value of the channel that CHAN names, and CAL_DONE must come within 32 clocks of the reset release. A failed case is printed by name and counted in the figure `failures`. Unknown outputs are counted at every edge from the power-up reset on, which is asserted with CLK stopped (figure `unknown_outputs`).
 
-The records below are too long for CI and run the logic with the model. `make linearity`, `make spectrum` and `make calibration-spread` write each record and a summary, with the source of every parameter, under build/model. The parameters are those of the clean-clone CI run of commit d0fb7a9 (pre-trim pedestal, trim step and noise rows per corner, comparator offset sigma of 1.589 mV), with a comparator noise of 190 uVrms (design review D2) and no gain error until the trim bench measures it. All figures are from commit 94abbc5.
+The records below are too long for CI and run the logic with the model. `make linearity`, `make spectrum` and `make calibration` write each record and a summary, with the source of every parameter, under build/model. The parameters are those of the clean-clone CI run of commit d0fb7a9 (pre-trim pedestal, trim step and noise rows per corner, comparator offset sigma of 1.589 mV), with a comparator noise of 190 uVrms (design review D2) and no gain error until the trim bench measures it. All figures are from commit 94abbc5.
 
 | record | settings | result |
 |---|---|---|
@@ -181,11 +181,11 @@ No run passes 1 mV at any corner. With 10 000 runs this bounds the fraction beyo
 On a fresh machine of the project's kind, from the top of the repository:
 
 ```
-make frame          # the whole circuit over one 16-channel frame at tt
+make sim-frame      # the whole circuit over one 16-channel frame at tt
 make test           # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make BENCH CORNER=ss_hot` runs any other bench at one corner (frame, residual, pedestal, calibration, thd, noise, stability, ota, comparator, trim, chan, phase), `make core` runs the drawn core's own bench, `make coupling` lists the couplings onto X from the core's extraction, `make thd-whole` runs the whole-circuit THD comparison, `make logic-bench` runs the logic testbench in Icarus, and `make linearity`, `make spectrum` and `make calibration-spread` run the model records. A missing tool, kit or d_cosim library stops `make` with a message that names it.
+`make sim-BENCH CORNER=ss_hot` runs any other bench at one corner (frame, residual, pedestal, calibration, thd, noise, stability, ota, comparator, trim, chan, phase), `make core` runs the drawn core's own bench, `make coupling` lists the couplings onto X from the core's extraction, `make thd-whole` runs the whole-circuit THD comparison, `make logic-bench` runs the logic testbench in Icarus, and `make linearity`, `make spectrum` and `make calibration` run the model records. A missing tool, kit or d_cosim library stops `make` with a message that names it.
 
 The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Verilog 13, KLayout's Python module (installed by `.ci/run` with pip), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off, which the project needs and does not change. `signoff run` ends with one verdict line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
 
