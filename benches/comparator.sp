@@ -25,7 +25,10 @@ RSTAIR stair stair_in 5k
 
 * OUT FROM THE OTA FOLLOWER
 XOTA stair_in inp inp nbias vdd 0 richold_ota
-XCOUT inp 0 cap_cmim w=44.7u l=44.7u
+* OUT's load at the strobe during calibration: S_fb still closed onto bus A
+* and Ch, the DAC off. An AC run of the stability bench's hold loop without
+* its OTA gives 0.66 pF at tt, which this capacitor matches.
+XCOUT inp 0 cap_cmim w=20.9u l=20.9u
 
 * REFERENCE
 VREF vref_source 0 0.55
