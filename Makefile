@@ -13,13 +13,13 @@ RTL := rtl/richold_ctrl.sv
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tools layout coupling thd-whole logic-bench test pytest signoff core $(BENCHES)
+.PHONY: all rtl tools layout coupling thd-whole logic-bench flow test pytest signoff core $(BENCHES)
 
 all: rtl
 
 # TOOLS
 tools:
-	@for tool in ngspice iverilog vvp signoff $(PYTHON); do \
+	@for tool in ngspice iverilog vvp signoff openroad yosys klayout $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -f $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib || \
@@ -40,6 +40,10 @@ $(LOGIC_TB): tb/richold_ctrl_tb.sv $(RTL) | tools
 
 logic-bench: $(LOGIC_TB)
 	vvp -n $(LOGIC_TB)
+
+# the stock OpenROAD flow on the RTL as it stands; FLOW_WORK moves its work folder
+flow: | tools
+	flow/run.sh
 
 # LAYOUT
 # The script runs every time because it is quick and a planted fault patches it.
