@@ -120,6 +120,34 @@ Coupling onto X from each driven net, read from the extraction by `make coupling
 
 The OUT coupling adds 0.43 fF to Ch in hold, a gain error of 1.3e-4; it stays listed as missed.
 
+## The routed logic
+
+flow/run.sh takes rtl/richold_ctrl.sv, as it stands at run time, through the stock OpenROAD flow scripts (`$FLOW_HOME`, default /opt/orfs/flow) on the ihp-sg13g2 platform with sg13g2_stdcell, on one thread. flow/config.mk is the design's configuration and flow/richold_ctrl.sdc its constraints. `make flow` runs it and prints the figures, and the command bench `flow` runs the same for signoff. The flow works in `$FLOW_WORK` if it is set, else in the bench's run folder under build/signoff, or in build/flow.
+
+- The flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty in one session, with 5% early and late derates on every cell and net delay, and repairs hold to 0.1 ns.
+- PH2 rises once a slot, but the block is closed at 10 ns, so that TRIM, SEL and PRE settle within a few nanoseconds of PH2 rising. Outputs get 5 ns. Inputs get 4 ns, because MODE and CH may change until CLK falls, about 4.5 ns before PH2 rises at ff_hot. RST_N is bounded at 5 ns with no hold check, since its synchroniser absorbs the release.
+- Port delays count from the mean clock arrival at the registers (signoff's sdc.tcl), so the SDC is read again once the clock tree is built and timing is repaired after it (flow/post_cts.tcl).
+- The clock tree keeps Liberty's fanout limit of 8 with clusters of 8 sinks and a buffer every 20 um. Routing tracks sit on the cells' grid of 0.48 by 0.42 um.
+- meas/flow.py takes the worst slack of every path group at each corner from a report that the flow's last step writes (flow/final_report.tcl), checks it against the flow's own worst-slack metrics, and takes the violations from the flow's metrics: detailed-routing DRC errors, nets that break the antenna rule, and max slew, capacitance and fanout violations.
+
+Figures from `signoff sim signoff/richold.toml flow --corner tt` at commit 4096a1f:
+
+| figure | slow | fast | worst | limit |
+|---|---|---|---|---|
+| setup slack (ns) | 1.678 | 3.088 | 1.678 | 0 min |
+| hold slack (ns) | 0.295 | 0.124 | 0.124 | 0 min |
+| violations (routing, antenna, slew, capacitance, fanout) | | | 0 | 0 max |
+
+The block is 157.3 um square with 429 cells, among them 74 flip-flops and 31 clock buffers. The run took 88 s of wall time and 91 s of CPU time (user 85.0 s, system 6.3 s), 40 s of it in detailed routing.
+
+![richold_ctrl](doc/richold_ctrl.png)
+
+flow/render_png.py drew doc/richold_ctrl.png from that run's final GDS (results/ihp-sg13g2/richold_ctrl/base/6_final.gds in the work folder).
+
+Two more results of the same layout, outside the bench:
+- The platform's KLayout deck (sg13g2_minimal, the flow's `make drc`) reports 15 items, each a whole-die density rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2). The chip's fill sets these, so the bench does not run the deck.
+- The flow's power report, at the 10 ns clock with its default activity, gives 0.93 mW at the slow corner and 1.41 mW at the fast one. Scaled to PH2's 640 kHz that is about 6 and 9 uW, or 5 to 7 uA. This is an estimate, and the supply row does not include it.
+
 ## Simulation settings
 
 Every whole-circuit bench and the trim bench run at `method=gear reltol=1e-4 vntol=1e-7 trtol=7`, with `set xtrtol=7` so that the logic's XSPICE devices do not force trtol to 1, a 20 ns step ceiling, and `uic` from power-up (no operating point). The bench clock (benches/clock.inc) has breakpoints every 1 ns from 3 to 24 ns after each edge: the boost capacitor and its nodes float for a moment in each switching transition, a Newton iteration across one with a step of 2 to 3.5 ns diverged, and the kit's PSP model, which has no voltage limiting, returned NaN, from which ngspice could not recover. The block benches keep reltol 1e-5 (comparator, chan, phase, core) and the noise, stability and chan benches find their operating point directly (nodesets and node damping; in the chan bench the idle cells' leakage-held nodes start at VSS). The failure notes (doc/failures.md) give each step and what was tried.
@@ -161,9 +189,9 @@ make frame          # the whole circuit over one 16-channel frame at tt
 make test           # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make BENCH CORNER=ss_hot` runs any other bench at one corner (frame, residual, pedestal, calibration, thd, noise, stability, ota, comparator, trim, chan, phase), `make core` runs the drawn core's own bench, `make coupling` lists the couplings onto X from the core's extraction, `make thd-whole` runs the whole-circuit THD comparison, and `make logic-bench` runs the logic testbench in Icarus. A missing tool, kit or d_cosim library stops `make` with a message that names it.
+`make BENCH CORNER=ss_hot` runs any other bench at one corner (frame, residual, pedestal, calibration, thd, noise, stability, ota, comparator, trim, chan, phase), `make core` runs the drawn core's own bench, `make coupling` lists the couplings onto X from the core's extraction, `make thd-whole` runs the whole-circuit THD comparison, `make logic-bench` runs the logic testbench in Icarus, and `make flow` runs the logic through the OpenROAD flow. A missing tool, kit or d_cosim library stops `make` with a message that names it.
 
-The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Verilog 13, KLayout's Python module (installed by `.ci/run` with pip), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off, which the project needs and does not change. `signoff run` ends with one verdict line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
+The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Verilog 13, KLayout's Python module (installed by `.ci/run` with pip), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), OpenROAD, Yosys and the OpenROAD flow scripts with their ihp-sg13g2 platform (`$FLOW_HOME`, default /opt/orfs/flow), GNU time, Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off, which the project needs and does not change. `signoff run` ends with one verdict line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
 
 ## Files
 
@@ -173,16 +201,17 @@ The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Ver
 | layout/ | richold_core.py, the core's layout script, and render_png.py, which draws doc/richold_core.png from its GDS |
 | rtl/richold_ctrl.sv | channel sequencer and trim search, synthesisable |
 | sim/richold_ctrl_cosim.sv | the shell that ngspice's d_cosim loads |
+| flow/ | the logic's OpenROAD flow: run.sh, the design configuration, the SDC, the flow's step scripts and render_png.py, which draws doc/richold_ctrl.png from the flow's GDS |
 | tb/richold_ctrl_tb.sv | self-checking logic testbench |
 | benches/ | ngspice decks, one a bench; whole.inc, clock.inc and sar_load.inc are the shared whole-circuit fixture, clock and SAR load, and small_signal.inc and sar_load_static.inc the shared fixture and SAR load of the stability and noise benches |
 | meas/ | measurements read by the benches' post scripts, tested under tests/ |
 | tests/ | pytest tests, planted faults (tests/faults/) and garbled inputs (tests/cases/) |
 | signoff/ | the configurations (richold.toml of kind models, core.toml of kind analog), the locked limits and the pending list |
-| doc/ | design review table, failure notes and the layout picture |
+| doc/ | design review table, failure notes and the layout pictures of the core and the logic |
 
 ## Not done yet
 
-signoff/pending lists what is open, and CI prints it: the real-number model and its row, the three rows of the logic's OpenROAD flow, and the trim wiring fault that comes with the model. Two more findings are open: the coupling of 0.43 fF from OUT onto X (target 0.1 fF), and the CI budget below.
+signoff/pending lists what is open, and CI prints it: the real-number model and its row, and the trim wiring fault that comes with the model. Two more findings are open: the coupling of 0.43 fF from OUT onto X (target 0.1 fF), and the CI budget below.
 
 ## CI record
 
