@@ -15,13 +15,13 @@ MODEL := rtl/richold_model.sv
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tools layout coupling thd-whole logic-bench linearity spectrum calibration test pytest signoff core $(addprefix sim-,$(BENCHES))
+.PHONY: all rtl tools layout coupling thd-whole logic-bench flow linearity spectrum calibration test pytest signoff core $(addprefix sim-,$(BENCHES))
 
 all: rtl
 
 # TOOLS
 tools:
-	@for tool in ngspice iverilog vvp signoff $(PYTHON); do \
+	@for tool in ngspice iverilog vvp signoff openroad yosys klayout $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -f $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib || \
@@ -57,6 +57,11 @@ spectrum: $(RECORDS_TB)
 
 calibration: $(RECORDS_TB)
 	$(PYTHON) -m meas.calibration_spread --out build/model/calibration_spread
+
+# LOGIC FLOW
+# the stock OpenROAD flow on the RTL as it stands; FLOW_WORK moves its work folder
+flow: | tools
+	flow/run.sh
 
 # LAYOUT
 # The script runs every time because it is quick and a planted fault patches it.
