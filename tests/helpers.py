@@ -1,6 +1,12 @@
 """Synthetic simulator outputs with known answers."""
 
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
 import numpy as np
+import pytest
 
 from meas.pedestal import PEDESTAL_COLUMNS, TRIM_BITS
 from meas.sampling import load_table
@@ -73,3 +79,19 @@ def pedestal_table(tmp_path, offsets, release_slot=2.25, done_slot=21, code_of_s
         columns[name] = VDD * ((code >> bit) & 1)
     path = write_table(str(tmp_path / "p.txt"), columns)
     return load_table(path, PEDESTAL_COLUMNS)
+
+
+# KNOWN-ANSWER DECKS
+def run_known_deck(folder, case, placeholder, script):
+    """Run tests/cases/<case> with benches/<script> in place of placeholder; return (figures, log)."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    root = Path(__file__).resolve().parent.parent
+    deck = (root / "tests" / "cases" / case).read_text().replace(placeholder, str(root / "benches" / script))
+    (Path(folder) / "known.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "known.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    text = result.stdout + result.stderr
+    if result.returncode != 0:
+        pytest.fail(f"ngspice failed on {case}:\n{text}")
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+    return figures, text

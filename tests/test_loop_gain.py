@@ -1,12 +1,8 @@
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from helpers import run_known_deck
+
 FREQUENCY = np.logspace(4, 9, 200001)
 
 
@@ -23,18 +19,7 @@ def margins(a0, p1, p2, p3=1e12):
 
 @pytest.fixture(scope="module")
 def printed(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder = tmp_path_factory.mktemp("loops")
-    deck = (ROOT / "tests" / "cases" / "loop_known.sp").read_text()
-    deck = deck.replace("LOOP_GAIN_CTL", str(ROOT / "benches" / "loop_gain.ctl"))
-    (folder / "loops.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    text = result.stdout + result.stderr
-    if result.returncode != 0:
-        pytest.fail(f"ngspice failed:\n{text}")
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
-    return figures, text
+    return run_known_deck(tmp_path_factory.mktemp("loops"), "loop_known.sp", "LOOP_GAIN_CTL", "loop_gain.ctl")
 
 
 def test_two_pole_phase_margin(printed):

@@ -1,12 +1,9 @@
 import math
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from helpers import run_known_deck
+
 KT = 1.380649e-23 * 300.15
 
 
@@ -18,15 +15,7 @@ def band_uv(capacitance, resistance=1e3, low=1e5, high=1e10):
 
 
 def test_noise_sum_of_known_nodes(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    deck = (ROOT / "tests" / "cases" / "noise_known.sp").read_text()
-    deck = deck.replace("NOISE_SUM_CTL", str(ROOT / "benches" / "noise_sum.ctl"))
-    (tmp_path / "noise.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    text = result.stdout + result.stderr
-    assert result.returncode == 0, text
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+    figures, _ = run_known_deck(tmp_path, "noise_known.sp", "NOISE_SUM_CTL", "noise_sum.ctl")
     track, hold, plate = band_uv(1e-12), band_uv(2e-12), band_uv(4e-12)
     assert figures["track_uv"] == pytest.approx(track, rel=0.002)
     assert figures["hold_uv"] == pytest.approx(hold, rel=0.002)
