@@ -13,7 +13,7 @@ RTL := rtl/richold_ctrl.sv
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tools layout coupling thd-whole logic-bench test pytest signoff core $(BENCHES)
+.PHONY: all rtl tools layout coupling thd-whole trim-mismatch logic-bench test pytest signoff core $(BENCHES)
 
 all: rtl
 
@@ -67,6 +67,20 @@ build/thd_whole.toml: $(CONFIG)
 
 thd-whole: rtl layout build/thd_whole.toml
 	signoff sim build/thd_whole.toml thd_whole --corner $(CORNER)
+
+# TRIM MISMATCH
+# the trim bench over the fixed-seed mismatch samples at tt, one run at a time
+build/trim_mismatch.toml: $(CONFIG)
+	@mkdir -p build
+	{ cat $(CONFIG); \
+	  printf '\n[[spec]]\nname = "trim_step_mismatch"\nfigure = "trim.step_mv"\nstretch = true\nunit = "mV"\nsamples = 10\n'; \
+	  printf 'about = "Largest step between adjacent trim codes, fixed-seed mismatch run, reported"\n'; \
+	  printf '\n[[spec]]\nname = "trim_msb_step_mismatch"\nfigure = "trim.msb_step_mv"\nstretch = true\nunit = "mV"\nsamples = 10\n'; \
+	  printf 'about = "Step from code 31 to 32, fixed-seed mismatch run, reported"\n'; } > $@
+
+trim-mismatch: rtl layout build/trim_mismatch.toml
+	signoff sim build/trim_mismatch.toml trim --corner tt -j 1 --out build/trim_mismatch \
+	  > build/trim_mismatch.txt; status=$$?; cat build/trim_mismatch.txt; exit $$status
 
 # TESTS
 pytest:

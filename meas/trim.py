@@ -115,6 +115,7 @@ def trim_figures(out):
     return {
         "step_mv": 1e3 * np.abs(steps).max(),
         "step_min_mv": 1e3 * steps.min(),
+        "msb_step_mv": 1e3 * steps[NEUTRAL - 1],
         "range_mv": 1e3 * min(out[-1] - out[NEUTRAL], out[NEUTRAL] - out[0]),
     }
 

@@ -76,6 +76,15 @@ def test_missing_step_shows_flat_and_double(tmp_path):
     assert result["step_mv"] == pytest.approx(0.788, rel=1e-5)
 
 
+def test_msb_step_is_the_one_from_31_to_32(tmp_path):
+    levels = staircase()
+    levels[32:] += 0.05e-3
+    levels[40:] += 0.2e-3
+    result = figures(tmp_path, levels)
+    assert result["msb_step_mv"] == pytest.approx(0.444, rel=1e-5)
+    assert result["step_mv"] == pytest.approx(0.594, rel=1e-5)
+
+
 @pytest.mark.parametrize("size", [-0.6e-3, 0.6e-3])
 def test_largest_step_of_either_sign(tmp_path, size):
     levels = staircase()
@@ -304,7 +313,7 @@ def test_command_prints_figures_and_writes_codes(tmp_path, monkeypatch, capsys):
     folder = fake_ngspice(tmp_path, monkeypatch, f"cp {source} trim.txt\n")
     run(trim.main)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert list(printed) == ["step_mv", "step_min_mv", "range_mv", "p0_mv", "gain_error", "model_step_mv",
+    assert list(printed) == ["step_mv", "step_min_mv", "msb_step_mv", "range_mv", "p0_mv", "gain_error", "model_step_mv",
                              "model_error_mv"]
     assert float(printed["step_mv"]) == pytest.approx(0.394, rel=1e-5)
     assert float(printed["p0_mv"]) == pytest.approx(0.5, rel=1e-5)
