@@ -15,7 +15,7 @@ MODEL := rtl/richold_model.sv
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tools layout coupling thd-whole logic-bench flow linearity spectrum calibration test pytest signoff core $(addprefix sim-,$(BENCHES))
+.PHONY: all rtl tools layout coupling thd-whole trim-mismatch logic-bench flow linearity spectrum calibration test pytest signoff core $(addprefix sim-,$(BENCHES))
 
 all: rtl
 
@@ -89,6 +89,20 @@ build/thd_whole.toml: $(CONFIG)
 
 thd-whole: rtl layout build/thd_whole.toml
 	signoff sim build/thd_whole.toml thd_whole --corner $(CORNER)
+
+# TRIM MISMATCH
+# the trim bench over the fixed-seed mismatch samples at tt, one run at a time
+build/trim_mismatch.toml: $(CONFIG)
+	@mkdir -p build
+	{ cat $(CONFIG); \
+	  printf '\n[[spec]]\nname = "trim_step_mismatch"\nfigure = "trim.step_mv"\nstretch = true\nunit = "mV"\nsamples = 10\n'; \
+	  printf 'about = "Largest step between adjacent trim codes, fixed-seed mismatch run, reported"\n'; \
+	  printf '\n[[spec]]\nname = "trim_msb_step_mismatch"\nfigure = "trim.msb_step_mv"\nstretch = true\nunit = "mV"\nsamples = 10\n'; \
+	  printf 'about = "Step from code 31 to 32, fixed-seed mismatch run, reported"\n'; } > $@
+
+trim-mismatch: rtl layout build/trim_mismatch.toml
+	signoff sim build/trim_mismatch.toml trim --corner tt -j 1 --out build/trim_mismatch \
+	  > build/trim_mismatch.txt; status=$$?; cat build/trim_mismatch.txt; exit $$status
 
 # TESTS
 pytest:
