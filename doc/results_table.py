@@ -1,16 +1,16 @@
-"""Print the README's results table from the values.csv files of one signoff run.
+"""Print the datasheet's results table from one signoff run's output folders.
 
-Usage: python3 doc/results_table.py build/signoff/richold/spec/values.csv \
-           build/signoff/core/spec/values.csv
+Usage: python3 doc/results_table.py build/signoff/richold build/signoff/core
 
 The table is generated: one line a row of the specification and of the
-project's configurations, in their order, with the value at each corner, the
-mismatch run's range or sigma, and what was simulated. A row with no value
-in the files is printed as not run, with the pending list's reason if it has
-one.
+project's configurations, in their order, with the value at each corner from
+spec/values.csv, the mismatch run's range or sigma, what was simulated, and
+signoff's own status of the row from report.json. A row with no value in the
+files is printed as not run, with the pending list's reason if it has one.
 """
 
 import csv
+import json
 import sys
 import tomllib
 from pathlib import Path
@@ -26,7 +26,9 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 SOURCE = {"frame": "core", "residual": "core", "pedestal": "core", "calibration": "core",
           "thd": "core", "trim": "core", "stability": "core", "noise": "core",
           "chan": "schematic", "ota": "schematic", "comparator": "schematic", "phase": "schematic",
-          "logic": "RTL", "core": "core alone"}
+          "logic": "RTL and model", "core": "core alone", "flow": "routed logic"}
+# rows whose figure compares the transistors with the model
+MODEL_ROWS = {"model": "core and model"}
 
 
 def rows():
@@ -107,21 +109,35 @@ def cells(entries):
     return [", ".join(by_corner[corner]) for corner in CORNERS] + ["; ".join(spread)]
 
 
-def verdict(row, entries):
-    """met, missed, reported or not run, over every value of the row"""
-    if not entries:
-        return "not run"
-    numbers = [number for _, number in entries]
-    if "max" not in row and "min" not in row:
-        return "reported"
-    met = all(("max" not in row or number <= row["max"]) and ("min" not in row or number >= row["min"])
-              for number in numbers)
-    word = "met" if met else "missed"
-    return word + " (stretch)" if row.get("stretch") else word
+def statuses(folders):
+    """signoff's status of each judged row, from report.json"""
+    found = {}
+    for folder in folders:
+        path = Path(folder) / "report.json"
+        if not path.exists():
+            raise SystemExit(f"results_table: missing {path}")
+        spec = json.loads(path.read_text()).get("checks", {}).get("spec")
+        if spec is None:
+            raise SystemExit(f"results_table: {path} has no spec check")
+        for item in spec["items"]:
+            word = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
+            if item.get("pending"):
+                word += ", pending"
+            found[item["name"]] = word
+    return found
 
 
-def main(paths):
-    table = values(paths)
+def verdict(row, entries, judged):
+    if row.get("stretch"):
+        return "reported" if "max" not in row and "min" not in row else "stretch, gates nothing"
+    if row["name"] in judged:
+        return judged[row["name"]]
+    return "not run" if not entries else "not judged in this run"
+
+
+def main(folders):
+    table = values([Path(folder) / "spec" / "values.csv" for folder in folders])
+    judged = statuses(folders)
     reasons = pending()
     print("| row | figure | limit | unit | tt | ss_cold | ss_hot | ff_hot | mismatch | simulated | verdict |")
     print("|---|---|---|---|---|---|---|---|---|---|---|")
@@ -134,7 +150,7 @@ def main(paths):
         else:
             line = ["not run: " + reasons.get(row["name"], "no value in this run")] + [""] * 4
         print(f"| {row['name']} | {row['about']} | {bound} | {unit} | " + " | ".join(line)
-              + f" | {SOURCE.get(bench, bench)} | {verdict(row, entries)} |")
+              + f" | {MODEL_ROWS.get(row['name'], SOURCE.get(bench, bench))} | {verdict(row, entries, judged)} |")
 
 
 if __name__ == "__main__":
