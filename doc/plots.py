@@ -9,7 +9,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from meas.calibration_spread import pedestal_after_trim_mv  # noqa: E402
 from meas.held import COLUMNS, held_samples  # noqa: E402
+from meas.records import CORNERS as RECORD_CORNERS  # noqa: E402
 from meas.sampling import MeasurementError, load_table, run  # noqa: E402
 from meas.trim import COLUMNS as TRIM_COLUMNS, held_codes  # noqa: E402
 
@@ -85,9 +87,33 @@ def thd_spectrum(root, out_dir, label, corner="tt", skip=5, points=128, cycles=3
     save(figure, os.path.join(out_dir, "thd_spectrum.png"), f"thd bench, {corner}, {label}")
 
 
+# CALIBRATION SPREAD
+def calibration_spread(folder, out_dir):
+    figure, axes = plt.subplots()
+    width = 0.08
+    for offset, corner in enumerate(CORNERS):
+        path = os.path.join(folder, f"calibration_spread_{corner}.csv")
+        if not os.path.isfile(path):
+            raise MeasurementError(f"{path} is missing")
+        codes = np.loadtxt(path, delimiter=",", skiprows=1, usecols=2)
+        values, counts = np.unique(codes.astype(int), return_counts=True)
+        parameters = RECORD_CORNERS[corner]
+        level = pedestal_after_trim_mv(values, parameters["p0_mv"], parameters["step_mv"])
+        axes.bar(level + (offset - 1.5) * width, counts, width=width, label=corner)
+    axes.set_yscale("log")
+    axes.axvline(1.0, color="0.3", linewidth=0.8)
+    axes.axvline(-1.0, color="0.3", linewidth=0.8)
+    axes.set_xlabel("pedestal after trim (mV)")
+    axes.set_ylabel("runs of 10 000")
+    axes.set_title("Calibration with comparator and sample noise, model")
+    axes.legend(fontsize=7)
+    save(figure, os.path.join(out_dir, "calibration_spread.png"), "make calibration (model)")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default="build/signoff/richold", help="signoff's output folder of richold.toml")
+    parser.add_argument("--model", default="build/model", help="output folder of make calibration")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--label", required=True, help="the run, for example 'clean-clone CI of commit abc1234'")
     args = parser.parse_args()
@@ -95,6 +121,7 @@ def main():
     held_error(args.root, args.out, args.label)
     trim_transfer(args.root, args.out, args.label)
     thd_spectrum(args.root, args.out, args.label)
+    calibration_spread(args.model, args.out)
 
 
 if __name__ == "__main__":
