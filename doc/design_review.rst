@@ -131,9 +131,12 @@ covers it.
        noise give about 0.2 mV rms a decision, and the search has no
        redundancy.
      - serious
-     - open: the model's calibration over many noisy runs comes with the
-       model
-     - none yet
+     - The model runs the calibration with the logic, comparator noise of
+       190 uV rms and the held sample's noise over 10 000 seeded runs at
+       each corner's parameters. No run ends beyond 1 mV (worst 0.715 mV),
+       so neither the preamplifier nor the search was changed. 10 000 runs
+       bound the fraction beyond 1 mV to about 3e-4, not 1e-4.
+     - make calibration (model record in the datasheet)
    * - D3
      - The OTA's output branch was the 1.9 uA difference of 15.7 and 13.6 uA
        branches, with 57 dB of gain at 0.8 V at ss_hot.
@@ -170,9 +173,11 @@ covers it.
    * - D6
      - The THD figure cannot see the record's gain.
      - minor
-     - open: the gain fit against the source and its tests come with the
-       measurement repairs
-     - none yet
+     - meas/thd.py fits the record's gain against the source at each
+       sampling instant and fails beyond 1% from unity (1.0001 in the
+       ss_hot run).
+     - tests with a 5th harmonic, a half-amplitude record and a still
+       source (tests/test_thd.py)
    * - D7
      - The calibration had only ever landed next to the neutral code, and the
        pre-trim figure was a frame mean.
@@ -186,8 +191,16 @@ covers it.
        wrong instant, the frame's worst in both orders and the control-
        language measurements.
      - minor
-     - open: the test repairs come with the measurement work
-     - none yet
+     - A bench-like table with OUT back at VREF in track and sources that
+       step after each sampling instant fails held.py on a swapped edge and
+       on an input read at the SAR edge. The residual and pedestal
+       measurements check the steps and the (channel, level) pairs in the
+       data. Each control-language measurement moved into a .ctl file that
+       its bench includes and that runs on a deck with a known answer.
+     - tests/test_held.py, test_residual.py, test_pedestal.py,
+       test_loop_gain.py (two- and three-pole loops, a second crossing),
+       test_comparator_search.py, test_chan_figures.py,
+       test_phase_timing.py, test_noise_sum.py
    * - D9
      - The noise estimate read OUT, not the DAC node.
      - minor
@@ -205,10 +218,13 @@ covers it.
      - The comparator bench judged only the unswapped sigma, and its OUT
        carried an extra 3 pF.
      - minor
-     - open: the bench's cost was cut to 12 s a run by a successive
-       approximation, and the swap-averaged and kickback rows come with the
-       next work
-     - comparator bench (offset only)
+     - OUT carries its load at the strobe in calibration, 0.66 pF from an
+       AC run of the hold loop without its OTA. Rows hold the swap-averaged
+       threshold within 0.1 mV at every corner and over 30 seeds, and the
+       kick at 1 mV. The kick misses at ff_hot (1.017 mV) and is on
+       signoff/pending.
+     - comparator bench rows comparator_swap_residual (and its mismatch
+       row) and comparator_kick
    * - D12
      - Wire loads were missing on the channel cell's inner nodes, the OTA's
        folding nodes and the control lines, and the stability and noise
@@ -227,7 +243,8 @@ covers it.
      - minor
      - The README's figures each name their run. CAL_EN is taken at the
        PH2 edge that releases the reset synchroniser and held until the
-       next reset. The datasheet work follows.
+       next reset. doc/datasheet.md holds one results table whose figures
+       name their run.
      - README results table; logic bench cases that change CAL_EN one edge
        after the release
    * - D14
@@ -244,5 +261,9 @@ covers it.
      - The trim step was judged at the corners only, and a 1.32 um2 unit has
        a mismatch sigma of about 0.87%.
      - minor
-     - open: the trim bench's mismatch run comes with the model
-     - none yet
+     - The trim bench over the 10 seeds is a make target. It found the
+       largest step above 0.4 mV in 9 of 10 seeds (0.399 to 0.420 mV), not
+       always at the bit-5 transition, so the finding stands: the nominal
+       step of 0.395 mV leaves no room for unit mismatch. No locked row
+       holds the step in mismatch, and the model has no DNL term yet.
+     - make trim-mismatch (results in the datasheet)
