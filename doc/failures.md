@@ -116,6 +116,24 @@ Each note gives what failed, the cause and the fix, in the order met.
   Cause: `$isunknown` on a concatenation misreports in this Icarus build.
   Fix: the check uses the reduction `^{...} === 1'bx` instead.
 
+- The logic read CAL_EN at the third PH2 edge after reset release, while the port table says it is taken at the release (design review D13).
+  Fix: a flop loads CAL_EN while the reset synchroniser is still releasing and holds it from the edge that releases it until the next reset. The logic bench changes CAL_EN one edge after the release in both directions.
+- The logic bench counted 29 092 unknown outputs that were not there.
+  Cause: Icarus 13's `$isunknown` returns 1 for any concatenation, even a fully known one.
+  Fix: the reduction `^{...} === 1'bx`, as in the earlier bench.
+- The model's OUT kept its old value after a run-time change of p0, gain error or step.
+  Cause: Icarus leaves variables read inside a function out of `always @*`, and does not evaluate `@*` at time 0.
+  Fix: an explicit event list.
+- Every model record ran the linearity task, and vvp still exited 0.
+  Cause: Icarus 13 compares a `case` on a string with the wrong width ("%cmp/u operand width mismatch") and falls into the first item.
+  Fix: if and else with `==`.
+- Five calibration cases of the logic bench missed by one code.
+  Cause: pedestal and offset sat exactly on the comparator threshold, and the bench's sums in millivolts rounded differently from the model's sums in volts.
+  Fix: the expected code is formed in volts in the model's order. The cases stay in and pass.
+- The first run of the stock OpenROAD flow had one max-fanout violation: the clock tree's root buffer drove 16 leaf buffers against Liberty's limit of 8.
+  Cause: with a buffer distance of 100 um, longer than the block's whole sink region, the tree had no intermediate buffers.
+  Fix: `CTS_BUF_DISTANCE = 20`, which builds a tree five buffers deep with no violation.
+
 ## Whole-circuit simulation
 
 - With reltol 1e-4 and `set xtrtol=7` the frame bench stopped at 2.35 us, 4 ns after a rising CLK edge, and the trim bench (no XSPICE device) stopped 5 ns after a falling edge at ss_cold with "trouble with node vref".
@@ -164,6 +182,10 @@ Each note gives what failed, the cause and the fix, in the order met.
   Cause: with EN low the swap pair is open, so PRE_P and PRE_N float.
   Fix: EN is high from the start of the bench, and gmin stepping then converges.
 
+- The comparator bench loaded OUT with 3 pF, about five times the load that calibration gives OUT when the strobe fires (design review D11).
+  Cause: the plan's figure of about 3 pF behind the OTA counts Ch, which only loads OUT once PH1E has closed S_az, after the decision.
+  Fix: 0.66 pF, from an AC run of the stability bench's hold loop without its OTA at tt. The kick then grew from 0.29 to 0.32 mV to 0.19 to 1.02 mV over the corners, and misses the 1 mV row at ff_hot. It stays on signoff/pending; the swap-averaged threshold, which holds the kick's effect on the decision, stays within 0.06 mV.
+
 ## Trim bench
 
 - The core stopped with "timestep too small" near VREF at ss_cold and ff_hot, just after clock edges as the reference channel opened.
@@ -172,6 +194,15 @@ Each note gives what failed, the cause and the fix, in the order met.
 - The range at ss_cold was 12.08 mV, 0.6% above its limit.
   Cause: the edge term of cap_cmim made Ch 3.039 pF, so the step was 0.3925 mV at tt rather than 0.394 mV.
   Fix: the Ch units went from 11.2 to 11.17 um.
+
+- With channel 0's three levels in rising order (0.3, 0.55, 0.8 V) for the model's gain term, the first reference hold at code 0 carried 2.3 uV of channel 0's 0.8 V sample, and the trim step at tt read 0.3970 mV instead of 0.3949 mV.
+  Cause: the residual of the previous channel on bus A and Ch.
+  Fix: channel 0 ends at mid-scale (0.3, 0.8, 0.55 V), so the return to the reference has no step, and code 0 matches the earlier bench exactly.
+- signoff refused model_error_mv = 0.0023 mV against its 0.5 mV limit as not printed in mV.
+  Fix: `as_printed = ["model_error_mv"]` on the trim bench.
+- The largest trim step passes 0.4 mV in 9 of the 10 mismatch seeds at tt (0.3988 to 0.4203 mV, make trim-mismatch), and it falls at several codes, not only at the bit-5 transition.
+  Cause: the nominal step of 0.3949 mV leaves 1.3% for the units' mismatch, whose sigma is about 0.87% a unit, and the range row needs at least 0.375 mV a step (12 mV over 32 codes).
+  Not fixed. The window of 0.375 to 0.4 mV is narrower than the step's spread over seeds, so a binary array with these units cannot hold both rows under mismatch. Larger units or a segmented upper bit would. No locked row holds the step in mismatch.
 
 ## Benches and measurements
 
