@@ -15,7 +15,7 @@ MODEL := rtl/richold_model.sv
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tools layout coupling thd-whole logic-bench linearity spectrum calibration test pytest signoff core $(addprefix sim-,$(BENCHES))
+.PHONY: all rtl tools layout coupling thd-whole baseline logic-bench linearity spectrum calibration test pytest signoff core $(addprefix sim-,$(BENCHES))
 
 all: rtl
 
@@ -84,6 +84,45 @@ build/thd_whole.toml: $(CONFIG)
 
 thd-whole: rtl layout build/thd_whole.toml
 	signoff sim build/thd_whole.toml thd_whole --corner $(CORNER)
+
+# TRANSMISSION-GATE BASELINE
+# The whole circuit with its 16 signal channels as transmission gates
+# (spice/richold_top_tg.spice), beside richold itself, on the frame,
+# residual and whole-circuit THD benches at tt and ss_cold. The decks are
+# the benches' own with the top level swapped. It is not a CI bench, and a
+# figure that misses its limit is recorded, not an error.
+BASELINE_CORNERS := tt ss_cold
+BASELINE_DECKS := build/baseline/frame.sp build/baseline/residual.sp build/baseline/thd_whole.sp
+
+build/baseline/%.sp: benches/%.sp
+	@mkdir -p $(dir $@)
+	sed -e '1s/^richold \([a-z_]*\):/richold baseline \1, transmission gates:/' \
+	  -e 's#spice/richold_top\.spice#spice/richold_top_tg.spice#' $< > $@
+	grep -q 'spice/richold_top_tg\.spice' $@
+
+build/baseline.toml: $(CONFIG) $(BASELINE_DECKS)
+	@mkdir -p build
+	{ cat $(CONFIG); \
+	  printf '\n[[cell]]\nname = "richold_tgchan"\nschematic = "spice/richold_tgchan.spice"\n'; \
+	  printf '\n[[bench]]\nname = "thd_whole"\ndeck = "benches/thd_whole.sp"\npost = "python3 -m meas.thd --channel 3"\nminutes = 115\n'; \
+	  printf '\n[[bench]]\nname = "baseline_frame"\ndeck = "build/baseline/frame.sp"\npost = "python3 -m meas.frame --expect 21"\nminutes = 60\n'; \
+	  printf '\n[[bench]]\nname = "baseline_residual"\ndeck = "build/baseline/residual.sp"\npost = "python3 -m meas.residual --stepped 2,4,6,10,12,14 --steady 8"\nas_printed = ["residual_mv", "steady_mv"]\nminutes = 60\n'; \
+	  printf '\n[[bench]]\nname = "baseline_thd"\ndeck = "build/baseline/thd_whole.sp"\npost = "python3 -m meas.thd --channel 3"\nminutes = 115\n'; \
+	} > $@
+
+# One simulation at a time. Every run goes on after a failed one, so that
+# the result file shows them all, and the target fails at the end.
+baseline: rtl layout build/baseline.toml
+	@rm -rf build/baseline/runs; status=0; \
+	for corner in $(BASELINE_CORNERS); do \
+	  for bench in baseline_frame frame baseline_residual residual baseline_thd thd_whole; do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim build/baseline.toml $$bench --corner $$corner -j 1 \
+	      --out build/baseline/runs/$$bench-$$corner || status=1; \
+	  done; \
+	done; \
+	$(PYTHON) doc/baseline_table.py build/baseline/runs --out build/baseline/results.md || status=1; \
+	exit $$status
 
 # TESTS
 pytest:
