@@ -121,7 +121,7 @@ baseline: rtl layout build/baseline.toml
 	      --out build/baseline/runs/$$bench-$$corner || status=1; \
 	  done; \
 	done; \
-	$(PYTHON) doc/baseline_table.py build/baseline/runs --out build/baseline/results.md || status=1; \
+	$(PYTHON) -m meas.baseline build/baseline/runs --out build/baseline/results.md || status=1; \
 	exit $$status
 
 # TESTS
