@@ -36,18 +36,18 @@ $(COSIM): sim/richold_ctrl_cosim.sv $(RTL) | tools
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ sim/richold_ctrl_cosim.sv $(RTL)
 
-$(LOGIC_TB): tb/richold_ctrl_tb.sv $(RTL) $(MODEL) | tools
+$(LOGIC_TB): tb/richold_ctrl_tb.sv tb/richold_harness.svh $(RTL) $(MODEL) | tools
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ tb/richold_ctrl_tb.sv $(RTL) $(MODEL)
+	iverilog -g2012 -I tb -o $@ tb/richold_ctrl_tb.sv $(RTL) $(MODEL)
 
 logic-bench: $(LOGIC_TB)
 	vvp -n $(LOGIC_TB)
 
 # MODEL RECORDS
 # Too long for CI. Each writes its record and summary under build/model.
-$(RECORDS_TB): tb/richold_records_tb.sv $(RTL) $(MODEL) | tools
+$(RECORDS_TB): tb/richold_records_tb.sv tb/richold_harness.svh $(RTL) $(MODEL) | tools
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ tb/richold_records_tb.sv $(RTL) $(MODEL)
+	iverilog -g2012 -I tb -o $@ tb/richold_records_tb.sv $(RTL) $(MODEL)
 
 linearity: $(RECORDS_TB)
 	$(PYTHON) -m meas.linearity --out build/model/linearity

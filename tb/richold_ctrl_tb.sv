@@ -10,24 +10,8 @@ module richold_ctrl_tb;
   localparam real TOLERANCE = 1e-9;              // V, the model runs without noise
 
   // DEVICE AND MODEL
-  logic        clk = 1'b0, rst_n = 1'bx, cal_en = 1'b1, mode = 1'b0;
-  logic [3:0]  ch = 4'd0;
-  logic        ph2, comp;
-  logic [16:0] sel, pre;
-  logic [5:0]  trim;
-  logic        swap, cmp_en, cal_done;
-  logic [3:0]  chan;
-  real         vin [0:15];
-  real         out;
-
-  richold_ctrl dut (
-    .ph2, .rst_n, .cal_en, .mode, .ch, .comp,
-    .sel, .pre, .trim, .swap, .cmp_en, .chan, .cal_done
-  );
-
-  richold_model #(.VREF(VREF)) model (
-    .clk, .vin, .sel, .pre, .trim, .swap, .cmp_en, .ph2, .comp, .out
-  );
+  localparam logic RESET_START = 1'bx;
+  `include "richold_harness.svh"
 
   // CLOCK
   // CLK stays low until the power-up reset has been checked without it.
@@ -263,6 +247,18 @@ module richold_ctrl_tb;
     check_first(1, 0, 1);
   endtask
 
+  // a reset in the middle of a run, then a whole calibration at new parameters
+  task automatic recalibrate(input real p0, input real offset, input integer idle);
+    integer clocks;
+    set_model(p0, offset, 0.395);
+    assert_reset();
+    slots(idle);
+    release_reset();
+    wait_done(clocks);
+    check_code(expected_code(p0, offset, 0.395));
+    check_first(20, 0, 1);
+  endtask
+
   // waits for the PH2 edge of a search step, counted from the first trial
   task automatic search_edge(input integer step);
     wait (sel === REF_BIT);
@@ -482,13 +478,7 @@ module richold_ctrl_tb;
     slots(2);
     release_reset();
     search_edge(3);
-    set_model(-6.4, 2.2, 0.395);
-    assert_reset();
-    slots(2);
-    release_reset();
-    wait_done(clocks);
-    check_code(expected_code(-6.4, 2.2, 0.395));
-    check_first(20, 0, 1);
+    recalibrate(-6.4, 2.2, 2);
 
     begin_case("reset in the swapped search");
     set_model(3.9, 4.0, 0.395);
@@ -497,24 +487,12 @@ module richold_ctrl_tb;
     release_reset();
     wait (swap === 1'b1);
     repeat (2) @(posedge ph2);
-    set_model(-0.6, -3.5, 0.395);
-    assert_reset();
-    slots(2);
-    release_reset();
-    wait_done(clocks);
-    check_code(expected_code(-0.6, -3.5, 0.395));
-    check_first(20, 0, 1);
+    recalibrate(-0.6, -3.5, 2);
 
     // RESET IN MID-SCAN
     calibrate("reset in mid-scan", 1.7, 0.4, 0.395);
     check_first(9, 0, 1);
-    set_model(-8.8, 0.9, 0.395);
-    assert_reset();
-    slots(3);
-    release_reset();
-    wait_done(clocks);
-    check_code(expected_code(-8.8, 0.9, 0.395));
-    check_first(20, 0, 1);
+    recalibrate(-8.8, 0.9, 3);
 
     // MODE AND CH DURING THE SEARCH
     begin_case("MODE to 1 and CH to 5 during the search");

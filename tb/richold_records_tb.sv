@@ -8,24 +8,8 @@ module richold_records_tb;
   localparam real PI = 3.14159265358979323846;
 
   // DEVICE AND MODEL
-  logic        clk = 1'b0, rst_n = 1'b0, cal_en = 1'b1, mode = 1'b0;
-  logic [3:0]  ch = 4'd0;
-  logic        ph2, comp;
-  logic [16:0] sel, pre;
-  logic [5:0]  trim;
-  logic        swap, cmp_en, cal_done;
-  logic [3:0]  chan;
-  real         vin [0:15];
-  real         out;
-
-  richold_ctrl dut (
-    .ph2, .rst_n, .cal_en, .mode, .ch, .comp,
-    .sel, .pre, .trim, .swap, .cmp_en, .chan, .cal_done
-  );
-
-  richold_model #(.VREF(VREF)) model (
-    .clk, .vin, .sel, .pre, .trim, .swap, .cmp_en, .ph2, .comp, .out
-  );
+  localparam logic RESET_START = 1'b0;
+  `include "richold_harness.svh"
 
   always begin
     #(SLOT / 2.0) clk = 1'b1;
