@@ -152,6 +152,27 @@ The calibration rows are set at tt only. Their code error is 0 at -5 mV and 1 at
 
 The THD bench runs on a lighter fixture (benches/thd.sp): the logic's static levels in single-channel mode stand in for the logic, and each of the 14 idle channels outside the core is its main switch with its gate clamp and gate wiring, while every device that the signal and the clock pass through, the SAR load and the rest of richold_top is kept. At tt it gives -86.728 dBc (results' run); the whole circuit with the logic in d_cosim (benches/thd_whole.sp, `make thd-whole`, commit 27be16f, same circuit) gives -86.741 dBc, at 1254 s of CPU against 516 s of wall time for the fixture's run; they differ by 0.013 dB.
 
+## Transmission-gate baseline
+
+To show what the bootstrapped channel buys, `make baseline` runs the whole circuit again with its 16 signal channels as plain transmission gates and prints the figures beside richold's own. The baseline channel, richold_tgchan, is an NMOS of 4 um and a PMOS of 16 um at minimum length, switched by SEL and PH through a NAND gate and an inverter. It is sized to the channel switch's own on-resistance limit of 1 kOhm at tt, because a gate of XMS's width has 2.1 kOhm at tt and would compare track bandwidth rather than the switch. A DC sweep of the two devices alone with their gates at the rails, outside the project's benches, gave at most 931 Ohm at tt and 4.9 kOhm at ss_cold over 0.3 to 0.8 V, both at 0.55 V.
+
+Everything else is richold's: the drawn core from its extraction (Ch, the trim array, S_az and the bootstrapped reference channel), S_fb, the OTA, comparator, phases, bias and the logic in d_cosim, with the same fixture, clock and SAR load. Channel 0 is drawn inside the core, so the top-level variant (spice/richold_top_tg.spice) leaves the core's channel 0 idle, with SEL0 and PRE0 at VSS and its input on VIN0, and a transmission gate beside the core serves as channel 0. Bus A therefore carries one more idle switch than in richold. The decks are benches/frame.sp, residual.sp and thd_whole.sp with the top level swapped, written under build/baseline with the configuration build/baseline.toml, so CI never runs them. THD uses the whole circuit, not the lighter CI fixture, whose idle channels are bootstrapped cells. richold's own figures come from the same three decks unchanged in the same target.
+
+Both circuits from one `make baseline` at commit 6680cc8, twelve `signoff sim` runs one after another (table from build/baseline/results.md):
+
+| figure | limit | corner | transmission gates | richold |
+|---|---|---|---|---|
+| frame error, common offset removed (frame error_mv, mV) | 1 max | tt | 0.08416 | 0.08898 |
+| | | ss_cold | 0.04663 | 0.0482 |
+| frame offset at the neutral code (frame pretrim_mv, mV) | reported | tt | 0.2526 | 0.2559 |
+| | | ss_cold | 0.2282 | 0.2309 |
+| residual (residual_mv, mV) | 0.5 max | tt | 0.005059 | 0.005191 |
+| | | ss_cold | 0.01114 | 0.009839 |
+| THD (thd_dbc, dBc) | -60 max | tt | -81.75 | -86.74 |
+| | | ss_cold | -65.23 | -89.15 |
+
+The frame error, the offset and the residual barely move, because S_az opens before any channel switch does and nothing that the switch injects afterwards reaches X. The bottom-plate hold alone gives these. The bootstrapped switch buys linearity: the transmission gate's on-resistance follows the input, so the tracking delay of the moving tone does too. Its THD is -81.8 dBc at tt and -65.2 dBc at ss_cold, which still meets the -60 dBc row but misses the -66 dBc stretch row, while richold gives -86.7 and -89.2 dBc. The runs took 150 to 697 s of wall time each with transmission gates and 210 to 1102 s for richold, 90 minutes for the whole target on a machine shared with other work.
+
 ## Logic and model records
 
 The logic bench (`make logic-bench`) runs richold_ctrl in Icarus around the real-number model with its noise off. Each calibration code must equal the code that the model's equations give, with pre-trim pedestals from -12 to +12 mV, comparator offsets up to 6 mV (3 sigma of 2 mV), both sides of every code boundary and the step limits of 0.388 and 0.400 mV. The bench also covers the scan order, single-channel mode, PRE before SEL on every change of channel, CAL_EN low, CAL_EN changed after CAL_DONE and one edge after the reset release, resets in mid-calibration and mid-scan, and changes of MODE and CH during the search and on its last clock. Every sample taken with CAL_DONE high must be the held value of the channel that CHAN names, and CAL_DONE must come within 32 clocks of the reset release. A failed case is printed by name and counted in the figure `failures`. Unknown outputs are counted at every edge from the power-up reset on, which is asserted with CLK stopped (figure `unknown_outputs`).
@@ -185,7 +206,7 @@ make sim-frame      # the whole circuit over one 16-channel frame at tt
 make test           # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make sim-BENCH CORNER=ss_hot` runs any other bench at one corner (frame, residual, pedestal, calibration, thd, noise, stability, ota, comparator, trim, chan, phase), `make core` runs the drawn core's own bench, `make coupling` lists the couplings onto X from the core's extraction, `make thd-whole` runs the whole-circuit THD comparison, `make logic-bench` runs the logic testbench in Icarus, and `make linearity`, `make spectrum` and `make calibration` run the model records. A missing tool, kit or d_cosim library stops `make` with a message that names it.
+`make sim-BENCH CORNER=ss_hot` runs any other bench at one corner (frame, residual, pedestal, calibration, thd, noise, stability, ota, comparator, trim, chan, phase), `make core` runs the drawn core's own bench, `make coupling` lists the couplings onto X from the core's extraction, `make thd-whole` runs the whole-circuit THD comparison, `make baseline` runs the transmission-gate baseline beside richold (about 90 minutes), `make logic-bench` runs the logic testbench in Icarus, and `make linearity`, `make spectrum` and `make calibration` run the model records. A missing tool, kit or d_cosim library stops `make` with a message that names it.
 
 The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Verilog 13, KLayout's Python module (installed by `.ci/run` with pip), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off, which the project needs and does not change. `signoff run` ends with one verdict line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
 
@@ -193,7 +214,7 @@ The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Ver
 
 | path | contents |
 |---|---|
-| spice/ | one subcircuit a file: richold_chan (with its wired wrapper richold_chan_wired), richold_hold, richold_trim, richold_ota, richold_comp, richold_bias, richold_phase, the drawn core richold_core and the top level richold_top |
+| spice/ | one subcircuit a file: richold_chan (with its wired wrapper richold_chan_wired), richold_hold, richold_trim, richold_ota, richold_comp, richold_bias, richold_phase, the drawn core richold_core and the top level richold_top, and for the baseline the transmission-gate channel richold_tgchan and the top-level variant richold_top_tg.spice |
 | layout/ | richold_core.py, the core's layout script, and render_png.py, which draws doc/richold_core.png from its GDS |
 | rtl/richold_ctrl.sv | channel sequencer and trim search, synthesisable |
 | sim/richold_ctrl_cosim.sv | the shell that ngspice's d_cosim loads |
@@ -201,7 +222,7 @@ The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Ver
 | tb/richold_ctrl_tb.sv | self-checking logic testbench around the model, with the reset test |
 | tb/richold_records_tb.sv | the model records' bench, run by meas/linearity.py, meas/spectrum.py and meas/calibration_spread.py |
 | benches/ | ngspice decks, one a bench; whole.inc, clock.inc and sar_load.inc are the shared whole-circuit fixture, clock and SAR load, and small_signal.inc and sar_load_static.inc the shared fixture and SAR load of the stability and noise benches |
-| meas/ | measurements read by the benches' post scripts, tested under tests/ |
+| meas/ | measurements read by the benches' post scripts, and the baseline's table (meas/baseline.py), tested under tests/ |
 | tests/ | pytest tests, planted faults (tests/faults/) and garbled inputs (tests/cases/) |
 | signoff/ | the configurations (richold.toml of kind models, core.toml of kind analog), the locked limits and the pending list |
 | doc/ | design review table, failure notes and the layout picture |
