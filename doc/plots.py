@@ -13,7 +13,7 @@ from meas.calibration_spread import pedestal_after_trim_mv  # noqa: E402
 from meas.held import COLUMNS, held_samples  # noqa: E402
 from meas.records import CORNERS as RECORD_CORNERS  # noqa: E402
 from meas.sampling import MeasurementError, load_table, run  # noqa: E402
-from meas.trim import COLUMNS as TRIM_COLUMNS, held_codes  # noqa: E402
+from meas.trim import COLUMNS as TRIM_COLUMNS, held_codes, holds  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 STYLE = {"figure.figsize": (5.0, 3.2), "figure.dpi": 100, "font.size": 8, "axes.grid": True, "grid.alpha": 0.3}
@@ -59,7 +59,7 @@ def trim_transfer(root, out_dir, label):
     figure, axes = plt.subplots()
     for corner in CORNERS:
         table = load_table(bench_file(root, "trim", corner, "trim.txt"), TRIM_COLUMNS)
-        out, vref = held_codes(table)
+        out, vref = held_codes(holds(table))
         axes.plot(np.arange(len(out)), 1e3 * (out - vref), ".-", markersize=3, linewidth=0.7, label=corner)
     axes.set_xlabel("trim code")
     axes.set_ylabel("held output - VREF (mV)")
