@@ -166,7 +166,9 @@ covers it.
        at reltol 1e-4, the whole-circuit benches start from power-up with
        uic, and THD runs on a single-channel fixture. The budget is not
        met: the clean-clone CI of commit d0fb7a9 took 228.1 CPU-minutes and
-       33.8 minutes on 8 cores against 150 and 30, and stays open.
+       33.8 minutes on 8 cores against 150 and 30, and that of commit
+       818b2d6, with the model, the flow and a third fault, 270.2
+       CPU-minutes and 41.8 minutes on a shared machine. It stays open.
      - every whole-circuit bench at four corners and ten seeds in CI; the
        tolerance comparison and CPU time in the README; the cost analysis
        in the failure notes

@@ -185,6 +185,8 @@ Each note gives what failed, the cause and the fix, in the order met.
 - The comparator bench loaded OUT with 3 pF, about five times the load that calibration gives OUT when the strobe fires (design review D11).
   Cause: the plan's figure of about 3 pF behind the OTA counts Ch, which only loads OUT once PH1E has closed S_az, after the decision.
   Fix: 0.66 pF, from an AC run of the stability bench's hold loop without its OTA at tt. The kick then grew from 0.29 to 0.32 mV to 0.19 to 1.02 mV over the corners, and misses the 1 mV row at ff_hot. It stays on signoff/pending; the swap-averaged threshold, which holds the kick's effect on the decision, stays within 0.06 mV.
+- Run at all four corners for the first time in the clean-clone CI of commit 818b2d6, the comparator bench's operating point at ss_cold converged only by ngspice's transient fallback, after dynamic gmin, true gmin and source stepping failed. The other corners and the 30 seeds converged directly.
+  Not fixed yet. Nodesets on the preamplifier and latch, as in the stability bench's comparator load, are the first thing to try.
 
 ## Trim bench
 
