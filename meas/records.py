@@ -5,7 +5,7 @@ import subprocess
 
 import numpy as np
 
-from meas.sampling import MeasurementError
+from meas.sampling import MeasurementError, read_rows
 
 RECORDS_TB = "build/rtl/richold_records_tb.vvp"
 SLOT = 1562.5e-9
@@ -29,21 +29,7 @@ def run_record(record, path, plusargs, vvp=RECORDS_TB):
 
 def load_record(path, columns):
     """Read a CSV record with a header line; every named column must be there and numeric."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"{path}: record is missing")
-    with open(path) as handle:
-        header = handle.readline().strip().split(",")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            if not line.strip():
-                continue
-            fields = line.strip().split(",")
-            if len(fields) != len(header):
-                raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: not a number: {line.strip()}") from None
+    header, rows = read_rows(path, "record", separator=",")
     if not rows:
         raise MeasurementError(f"{path}: no rows")
     data = np.array(rows)

@@ -16,23 +16,29 @@ def run_file(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
 
 
-def load_table(path, columns):
-    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+def read_rows(path, what, separator=None):
+    """Header and numeric rows of a text table, every row as wide as the header."""
     if not os.path.isfile(path):
-        raise MeasurementError(f"{path}: simulator output is missing")
+        raise MeasurementError(f"{path}: {what} is missing")
     with open(path) as handle:
-        header = handle.readline().split()
+        header = handle.readline().strip().split(separator)
         rows = []
         for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
+            if not line.strip():
                 continue
+            fields = line.strip().split(separator)
             if len(fields) != len(header):
                 raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
             try:
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasurementError(f"{path}:{number}: not a number: {line.strip()}") from None
+    return header, rows
+
+
+def load_table(path, columns):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    header, rows = read_rows(path, "simulator output")
     if not header or header[0] != "time":
         raise MeasurementError(f"{path}: no header starting with 'time'")
     if len(rows) < 2:
