@@ -89,6 +89,9 @@ module richold_model #(
   always @(sampled_v, trim, sample_noise_v, p0_mv, gain_error, step_mv)
     out = held(sampled_v, trim, sample_noise_v);
 
+  // the value at time 0 waits one delta for the plusargs
+  initial #0 out = held(sampled_v, trim, sample_noise_v);
+
   // COMPARATOR
   // Strobed as CLK rises during calibration. The swap pair reverses the
   // inputs ahead of the offset, and the latch keeps its result until the

@@ -26,15 +26,12 @@ module richold_model_trim;
              dut.p0_mv, dut.gain_error, dut.step_mv, dut.noise);
 
     // TRACK, SAMPLE, READ IN HOLD
-    // The slot before code 0 runs at code 63, because with noise off the
-    // model computes OUT only when the code or the sample changes.
-    for (int code = -1; code < 64; code++) begin
+    for (int code = 0; code < 64; code++) begin
       trim = code[5:0];
       #(SLOT / 2) clk = 1'b1;
       #(SLOT / 2) clk = 1'b0;
       #(SLOT / 4);
-      if (code >= 0)
-        $display("code %0d pedestal_mv %.9f", code, (out - dut.VREF) * 1e3);
+      $display("code %0d pedestal_mv %.9f", code, (out - dut.VREF) * 1e3);
       #(SLOT / 4);
     end
 
