@@ -96,4 +96,4 @@ Time of each run, with eight CI runs and one other sharing the machine (from the
 | phase, chan, ota, noise | 4 corners each | 1 to 16 s | 1.7 min |
 | logic | once | under 1 s | |
 
-The commits after 818b2d6 change only documents (README.md, doc/datasheet.md with its plots, the failure notes and the review table) and doc/plots.py, which `make test` does not run.
+The commits after 818b2d6 change the documents (README.md, doc/datasheet.md with its plots, the failure notes and the review table) and doc/plots.py, which `make test` does not run, and then two pieces of code that CI runs: the model records read their CSV through meas/sampling.py's row reader, and the model holds OUT from time 0, so the trim bench's model harness lost its warm-up slot. After these, pytest passed 172 tests, the logic bench gave 0 failures and 0 unknown outputs, `make calibration` gave the same tt figures, and `signoff sim` of the trim bench at tt gave the same model error (0.00163 mV). The whole CI was not run again after them.
