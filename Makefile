@@ -15,7 +15,7 @@ MODEL := rtl/richold_model.sv
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tools layout coupling thd-whole trim-mismatch baseline logic-bench flow linearity spectrum calibration test pytest signoff core $(addprefix sim-,$(BENCHES))
+.PHONY: all rtl tools layout coupling thd-whole trim-mismatch robust baseline logic-bench flow linearity spectrum calibration test pytest signoff core $(addprefix sim-,$(BENCHES))
 
 all: rtl
 
@@ -103,6 +103,29 @@ build/trim_mismatch.toml: $(CONFIG)
 trim-mismatch: rtl layout build/trim_mismatch.toml
 	signoff sim build/trim_mismatch.toml trim --corner tt -j 1 --out build/trim_mismatch \
 	  > build/trim_mismatch.txt; status=$$?; cat build/trim_mismatch.txt; exit $$status
+
+# ROBUSTNESS
+# The pedestal bench with two more sets of static input levels (the frame
+# bench's and a seeded draw) at every corner, and with the frame bench's
+# levels at ss_hot with bcs passives, where the whole circuit once stopped.
+# Every run goes on after a stopped one, and the target fails at the end.
+ROBUST_CORNERS := tt,ss_cold,ss_hot,ff_hot,ss_hot_bcs
+
+build/robust/pedestal_%.sp: benches/pedestal.sp benches/frame.sp benches/pedestal_static.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) benches/pedestal_static.py $* --out $@
+
+build/robust.toml: $(CONFIG) build/robust/pedestal_frame.sp build/robust/pedestal_random.sp
+	{ cat $(CONFIG); \
+	  printf '\n[[corner]]\nname = "ss_hot_bcs"\nprocess = "ss"\nvdd = 1.14\ntemp = 85\nres = "bcs"\ncap = "bcs"\nhbt = "bcs"\n'; \
+	  for levels in frame random; do \
+	    printf '\n[[bench]]\nname = "pedestal_%s"\ndeck = "build/robust/pedestal_%s.sp"\n' $$levels $$levels; \
+	    printf 'post = "python3 -m meas.pedestal --expect 48 --static"\nminutes = 90\n'; \
+	  done; } > $@
+
+robust: rtl layout build/robust.toml
+	signoff sim build/robust.toml pedestal_frame pedestal_random --corner $(ROBUST_CORNERS) \
+	  --out build/robust/runs > build/robust/results.txt 2>&1; status=$$?; cat build/robust/results.txt; exit $$status
 
 # TRANSMISSION-GATE BASELINE
 # The whole circuit with its 16 signal channels as transmission gates

@@ -43,6 +43,16 @@ def check_levels(channel, vin, levels, tolerance=0.001):
                 raise MeasurementError(f"channel {name} is never held at {level} V")
 
 
+def check_static(channel, vin, holds, tolerance=1e-6):
+    """Every channel is held the given number of times, at one level."""
+    for name in range(16):
+        mine = vin[channel == name]
+        if len(mine) != holds:
+            raise MeasurementError(f"channel {name} is held {len(mine)} times, the bench holds each {holds} times")
+        if np.ptp(mine) > tolerance:
+            raise MeasurementError(f"channel {name} moves by {1e3 * np.ptp(mine):.3g} mV, its level is static")
+
+
 def pedestal_figures(table, expected):
     edges, channel, out, vin = held_samples(table)
     if len(edges) < expected:
@@ -74,14 +84,27 @@ def scan_figures(table, expected, levels):
     return pedestal_figures(table, expected)
 
 
+def static_figures(table, expected):
+    """Pedestal figures of a bench whose channels each stay at one level."""
+    edges, channel, out, vin = held_samples(table)
+    check_static(channel, vin, expected // 16)
+    return pedestal_figures(table, expected)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default=run_file("pedestal.txt"))
     parser.add_argument("--expect", type=int, required=True, help="valid samples the bench must give")
-    parser.add_argument("--levels", type=lambda text: [float(item) for item in text.split(",")], required=True,
+    levels = parser.add_mutually_exclusive_group(required=True)
+    levels.add_argument("--levels", type=lambda text: [float(item) for item in text.split(",")],
                         help="input levels at which every channel is held, V")
+    levels.add_argument("--static", action="store_true", help="every channel stays at one level of its own")
     args = parser.parse_args()
-    report(scan_figures(load_table(args.data, PEDESTAL_COLUMNS), args.expect, args.levels))
+    table = load_table(args.data, PEDESTAL_COLUMNS)
+    if args.static:
+        report(static_figures(table, args.expect))
+    else:
+        report(scan_figures(table, args.expect, args.levels))
 
 
 if __name__ == "__main__":

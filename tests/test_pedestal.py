@@ -1,7 +1,10 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from meas.pedestal import PEDESTAL_COLUMNS, check_levels, pedestal_figures
+from meas.pedestal import PEDESTAL_COLUMNS, check_levels, check_static, pedestal_figures
 from meas.sampling import MeasurementError, load_table
 from helpers import FIRST_TRIAL, LEVELS, VREF, pedestal_table, scan_table, write_table
 
@@ -67,3 +70,42 @@ def test_channel_missing_a_level_fails(missing):
     vin[(channel == name) & np.isclose(vin, level)] = 0.5
     with pytest.raises(MeasurementError, match=f"channel {name} is never held at {level} V"):
         check_levels(channel, vin, [0.3, 0.55, 0.8])
+
+
+def test_static_levels_held_equally_often():
+    channel = np.tile(np.arange(16), 3)
+    vin = np.tile(np.linspace(0.3, 0.8, 16), 3)
+    check_static(channel, vin, 3)
+
+
+def test_static_channel_held_unequally_fails():
+    channel = np.tile(np.arange(16), 3)
+    channel[20] = 3
+    vin = np.full(48, 0.55)
+    with pytest.raises(MeasurementError, match="channel 3 is held 4 times"):
+        check_static(channel, vin, 3)
+
+
+@pytest.mark.parametrize("step", [0.5e-3, -0.5e-3])
+def test_static_channel_that_moves_fails(step):
+    channel = np.tile(np.arange(16), 3)
+    vin = np.full(48, 0.55)
+    vin[(channel == 7)] += [0, step, 0]
+    with pytest.raises(MeasurementError, match="channel 7 moves by 0.5 mV"):
+        check_static(channel, vin, 3)
+
+
+def test_static_deck_replaces_every_level():
+    root = Path(__file__).resolve().parent.parent
+    spec = importlib.util.spec_from_file_location("pedestal_static", root / "benches" / "pedestal_static.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    text = (root / "benches" / "pedestal.sp").read_text()
+    levels = [0.3 + 0.03 * k for k in range(16)]
+    deck = module.static_deck(text, levels, "test")
+    assert deck.startswith("richold pedestal, test levels:")
+    assert "PWL(0 0.3 33203.12n" not in deck
+    for channel, level in enumerate(levels):
+        assert f"\nVS{channel} SRC{channel} 0 {level}\n" in deck
+    with pytest.raises(SystemExit, match="no INPUT LEVELS block"):
+        module.static_deck(text.replace("* INPUT LEVELS", "* LEVELS"), levels, "test")
