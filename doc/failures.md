@@ -157,6 +157,8 @@ Each note gives what failed, the cause and the fix, in the order met.
   - Trapezoidal integration: 111.1 s (-13%). Without the 1 ns breakpoints: 121.8 s (-5%) with more rejected points. Both together stopped at 19.5 us with "timestep too small", which is the divergence that the breakpoints cure. trtol and xtrtol 10 with trapezoidal integration were slower than 7.
   - Over 6 slots, each part taken out in turn (for the count only, not a circuit): without the 14 idle channel cells outside the core the run took 20.1 s against 43.4 s with the same 13 092 iterations, so those cells cost 53% of the time and none of the steps. With ideal phase sources in place of the phase generator the iterations fell by 30% and the rejected points by 62%. Without the comparator they fell by 3%, and without the SAR load not at all.
   Not fixed. The cost a slot is set by the PSP evaluations of the idle channel cells, which no setting can skip, and by the number of transitions that the phase generator makes. The levers that remain are a channel cell with fewer devices and a phase generator with fewer sequential transitions, each a change of a verified block, and neither gives the 2.7 times alone.
+- The pedestal bench with the frame bench's static levels stopped with "timestep too small, cause unrecorded" at 16.4397 us at ss, 1.14 V, 85 C with bcs passives, during calibration and 33.4 ns after a rising CLK edge, where STROBE falls (design review D18). The same deck ran through with 2 fF added to any of several nodes, one of them unrelated, so a single run cannot tell a cause from a perturbation.
+  Cause: `set ngdebug` showed every node NaN, as in the stop above. A floating-point trap loaded before ngspice stopped the run in the PSP evaluation of the comparator's SET buffer (XMBOP), and the Newton iterate that it was evaluating had the phase generator's NAND output SN at 2.4 kV, STROBE at 10 kV, and the comparator's SET, SA_OUTN, SA_OUTP and SA_DP at 0.7 to 54 MV, with every other block within a few volts. STROBE falls when the STROBE ramp crosses the NAND's threshold, 20 to 45 ns after CLK rises, outside the bench clock's 1 ns breakpoint windows, so Newton took a step of 2.5 ns across it. The NAND output and its two stack nodes had no wire load, only about 1 to 3 fF of junctions and gates, and the NAND, the STROBE inverter and the StrongARM's reset form a cascade of high-gain stages, so the step linearised at the NAND's threshold threw STROBE and the latch far past the rails. The kit's PSP model has no voltage limiting, so the iterate overflowed, and ngspice retried from it.
 
 ## Comparator (richold_comp)
 
