@@ -134,6 +134,15 @@ Each note gives what failed, the cause and the fix, in the order met.
   Cause: with a buffer distance of 100 um, longer than the block's whole sink region, the tree had no intermediate buffers.
   Fix: `CTS_BUF_DISTANCE = 20`, which builds a tree five buffers deep with no violation.
 
+## Phase generator (richold_phase)
+
+- The first generator that timed every delayed edge from one ramp gave a hold gap (PH1 fall to PH2 rise) of 1.8 ns and a track gap (PH2 fall to PH1E rise) of 1.9 ns at tt, against 2 ns.
+  Cause: the two inverters that read the ramp switched at 0.54 and 0.66 V. With the sg13_lv NMOS this much stronger than the PMOS, width ratios of 4 and 8 hardly move an inverter's threshold.
+  Fix: the weak device of each inverter got a long gate (0.15/1 um), which put the thresholds at 0.43 and 0.73 V at tt.
+- A faster rising ramp, meant to bring PH2's rise earlier, then cut the hold gap to 1.59 ns at ss_cold and at sf, 1.14 V, 0 C.
+  Cause: two inverter thresholds can lie no further apart than VDD less both device thresholds, which leaves about 0.15 V at 1.14 V and 0 C.
+  Fix: the ratios went to their ends (2 um NMOS against a 0.15/0.6 um PMOS, 4 um PMOS against a 0.15/4 um NMOS), 0.27 V apart at ss_cold, and the slow pull of each weak device now adds to the gap that it opens. The smallest hold gap is 2.94 ns, at ff, 1.26 V, 0 C with wcs passives.
+
 ## Whole-circuit simulation
 
 - With reltol 1e-4 and `set xtrtol=7` the frame bench stopped at 2.35 us, 4 ns after a rising CLK edge, and the trim bench (no XSPICE device) stopped 5 ns after a falling edge at ss_cold with "trouble with node vref".
