@@ -166,6 +166,9 @@ Each note gives what failed, the cause and the fix, in the order met.
   - Trapezoidal integration: 111.1 s (-13%). Without the 1 ns breakpoints: 121.8 s (-5%) with more rejected points. Both together stopped at 19.5 us with "timestep too small", which is the divergence that the breakpoints cure. trtol and xtrtol 10 with trapezoidal integration were slower than 7.
   - Over 6 slots, each part taken out in turn (for the count only, not a circuit): without the 14 idle channel cells outside the core the run took 20.1 s against 43.4 s with the same 13 092 iterations, so those cells cost 53% of the time and none of the steps. With ideal phase sources in place of the phase generator the iterations fell by 30% and the rejected points by 62%. Without the comparator they fell by 3%, and without the SAR load not at all.
   Not fixed. The cost a slot is set by the PSP evaluations of the idle channel cells, which no setting can skip, and by the number of transitions that the phase generator makes. The levers that remain are a channel cell with fewer devices and a phase generator with fewer sequential transitions, each a change of a verified block, and neither gives the 2.7 times alone.
+- The phase generator with one hold ramp and a STROBE ramp that rests outside calibration took the frame bench at tt from 70 881 to 64 372 Newton iterations (-9%), with 15 201 accepted and 3 516 rejected points against 16 262 and 3 885. Ideal phase sources with the new generator's edge times took 52 196 iterations and 1 978 rejected points (-26%), so the generator recovers only about a third of what ideal sources give.
+  Cause: the new generator makes five edges on PH1, PH1E and PH2 a slot instead of six, and the phase order leaves no fewer (three after CLK falls, two after it rises). Most of the remaining difference is in rejected points. Our reading is that a transistor edge, unlike a source's, arrives with no breakpoint ahead of it, so the step that meets it and the channel cells' response is rejected until it shrinks. The ramps themselves are smooth and take few points.
+  Not fixed. Softer edges on the large loads were not tried, because PH1, PH1E and PH2 keep their drive strength.
 
 ## Comparator (richold_comp)
 
