@@ -53,9 +53,9 @@ XMEP PH1E SAMPB VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * STROBE
 * CALEN breaks the ramp's pull-down, so D3 rests at VDD and never moves
-* outside calibration. CALEN changes only while CLK is low, where D3 is
-* held high, so enabling it cannot cut a short pulse.
-* Starved delay into 213 fF sets the pulse width, 22.2 ns at ff, 1.26 V,
+* outside calibration. CALEN follows PH2's rising edge, while CLK is low
+* and D3 is held high, so the first pulse after it rises is whole.
+* Starved delay into 214 fF sets the pulse width, 22.2 ns at ff, 1.26 V,
 * 0 C to 45.1 ns at ss_hot, centred in 20 to 50 ns.
 XMSN D3 CLK D3M VSS sg13_lv_nmos w=0.15u l=4u
 XMSC D3M CALEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
