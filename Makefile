@@ -15,7 +15,7 @@ MODEL := rtl/richold_model.sv
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tools layout coupling thd-whole trim-mismatch robust baseline logic-bench flow linearity spectrum calibration test pytest signoff core $(addprefix sim-,$(BENCHES))
+.PHONY: all rtl tools layout coupling thd-whole trim-mismatch robust crossings baseline logic-bench flow linearity spectrum calibration test pytest signoff core $(addprefix sim-,$(BENCHES))
 
 all: rtl
 
@@ -115,9 +115,8 @@ build/robust/pedestal_%.sp: benches/pedestal.sp benches/frame.sp benches/pedesta
 	@mkdir -p $(dir $@)
 	$(PYTHON) benches/pedestal_static.py $* --out $@
 
-build/robust.toml: $(CONFIG) build/robust/pedestal_frame.sp build/robust/pedestal_random.sp
-	{ cat $(CONFIG); \
-	  printf '\n[[corner]]\nname = "ss_hot_bcs"\nprocess = "ss"\nvdd = 1.14\ntemp = 85\nres = "bcs"\ncap = "bcs"\nhbt = "bcs"\n'; \
+build/robust.toml: $(CONFIG) benches/crossings.toml build/robust/pedestal_frame.sp build/robust/pedestal_random.sp
+	{ cat $(CONFIG); sed -n '/name = "ss_hot_bcs"/,/^$$/p' benches/crossings.toml | sed '1i [[corner]]'; \
 	  for levels in frame random; do \
 	    printf '\n[[bench]]\nname = "pedestal_%s"\ndeck = "build/robust/pedestal_%s.sp"\n' $$levels $$levels; \
 	    printf 'post = "python3 -m meas.pedestal --expect 48 --static"\nminutes = 90\n'; \
@@ -126,6 +125,18 @@ build/robust.toml: $(CONFIG) build/robust/pedestal_frame.sp build/robust/pedesta
 robust: rtl layout build/robust.toml
 	signoff sim build/robust.toml pedestal_frame pedestal_random --corner $(ROBUST_CORNERS) \
 	  --out build/robust/runs > build/robust/results.txt 2>&1; status=$$?; cat build/robust/results.txt; exit $$status
+
+# CORNER CROSSINGS
+# A block bench once at the crossings of benches/crossings.toml, for
+# example make crossings BENCH=phase; not a CI bench.
+build/crossings.toml: $(CONFIG) benches/crossings.toml
+	@mkdir -p build
+	{ cat $(CONFIG); echo; cat benches/crossings.toml; } > $@
+
+crossings: rtl layout build/crossings.toml
+	@test -n "$(BENCH)" || { echo "name a block bench: make crossings BENCH=phase" >&2; exit 1; }
+	signoff sim build/crossings.toml $(BENCH) --samples 0 \
+	  --corner ss_hot_bcs,ff_cold_wcs,ff_low_hot,sf_low_cold,fs_low_hot --out build/crossings/$(BENCH)
 
 # TRANSMISSION-GATE BASELINE
 # The whole circuit with its 16 signal channels as transmission gates

@@ -70,4 +70,23 @@ XMS2P3 SN D3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMS3N STROBE SN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMS3P STROBE SN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
+* WIRE ESTIMATES
+* Each inner node carries its wiring, about 1 fF for a stack node and 2 fF
+* for a gate output. Without them the STROBE NAND's output and stack had
+* only 1 to 3 fF of junctions and gates, and a Newton step taken across
+* the STROBE fall threw STROBE and the comparator latch far past the rails.
+XWTR TRACK VSS cap_cmim w=1.15u l=1.15u   ; 2 fF, to XM1A and the PH1E NAND
+XWHB HOLDB VSS cap_cmim w=1.15u l=1.15u   ; 2 fF, to the PH2 NOR
+XWHO HOLD VSS cap_cmim w=1.15u l=1.15u    ; 2 fF
+XWHM HOLDM VSS cap_cmim w=0.8u l=0.8u     ; 1 fF, stack node
+XWPB PH2B VSS cap_cmim w=1.15u l=1.15u    ; 2 fF, to the PH2 driver
+XWTB TRACKB VSS cap_cmim w=1.15u l=1.15u  ; 2 fF, to the PH1 driver
+XWSB SAMPB VSS cap_cmim w=1.15u l=1.15u   ; 2 fF, to the PH1E driver
+XWSM SAMPM VSS cap_cmim w=0.8u l=0.8u     ; 1 fF, stack node
+XWDM D3M VSS cap_cmim w=0.8u l=0.8u       ; 1 fF, stack node
+XWSN SN VSS cap_cmim w=1.15u l=1.15u      ; 2 fF, to the STROBE inverter
+XWS1 SN1 VSS cap_cmim w=0.8u l=0.8u       ; 1 fF, stack node
+XWS2 SN2 VSS cap_cmim w=0.8u l=0.8u       ; 1 fF, stack node
+XWST STROBE VSS cap_cmim w=1.6u l=1.6u    ; 4 fF, 20 um to the comparator
+
 .ends richold_phase
