@@ -48,11 +48,23 @@ RSWAP swap_source swap 1k
 XCOMP inp inn swap en strobe nbias comp vdd 0 richold_comp
 XCLOAD comp 0 cap_cmim w=2.55u l=2.55u
 
-* A block bench keeps reltol 1e-5 and the usual truncation control, under
-* which the thresholds agree with reltol 1e-6 within 0.1 uV. A vntol of
-* 1e-7 stopped one of 30 mismatch samples with timestep too small at node
-* IBIAS on a STROBE edge, so vntol stays at its default.
-.options reltol=1e-5 trtol=7 vntol=1e-6
+* OPERATING POINT
+* From the default start Newton converges on neither the OTA nor the SR
+* latch, and gmin stepping leaves the latch balanced near 0.64 V until the
+* first strobe. The nodesets put the latch in its COMP low state and every
+* bias node near its level, centred over the corners. VBPC is the tight
+* one, and 40 mV off it sends ss_hot back to gmin stepping.
+.nodeset v(ibias)=0.34 v(nbias)=0.34 v(inp)=0.55
+.nodeset v(xota.tail)={vdd-0.89} v(xota.tr)={vdd-0.89} v(xota.drainp)={vdd-0.68}
+.nodeset v(xota.drainn)={vdd-0.68} v(xota.dr)={vdd-0.69} v(xota.foldp)={vdd-0.17}
+.nodeset v(xota.foldn)={vdd-0.17} v(xota.sourceb)={vdd-0.17} v(xota.p1)={vdd-0.18}
+.nodeset v(xota.biasn)={vdd-0.13} v(xota.vbp)={vdd-0.41} v(xota.vbpc)={vdd-0.60}
+.nodeset v(xota.vbl)={vdd-0.84} v(xota.vcn)=0.83 v(xota.mirror)=0.25 v(xota.sink)=0.15
+.nodeset v(xota.triode)=0.16 v(xota.vbnc)=0.37 v(xota.vbnr)=0.36 v(xota.bld)=0.29
+.nodeset v(xota.btail)=0.73
+.nodeset v(xcomp.mirror)=0.30 v(xcomp.tail)=0.30 v(xcomp.sa_tail)={vdd-0.47}
+.nodeset v(xcomp.pre_outn)={vdd-0.54} v(xcomp.pre_outp)={vdd-0.53}
+.nodeset v(comp)=0 v(xcomp.comp_b)={vdd} v(xcomp.latch_xa)=0.19 v(xcomp.latch_xb)={vdd}
 
 .control
 set num_threads=1

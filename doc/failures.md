@@ -165,28 +165,39 @@ Each note gives what failed, the cause and the fix, in the order met.
   Fix: equal inverters on both outputs, then a NOR latch. No hysteresis was visible at 0.375 mV steps.
 - "Timestep too small" at a STROBE edge in 1 to 3 of every 30 mismatch samples.
   Cause: PSP fails to converge at the STROBE edges with second-order gear. Raising abstol, adding rshunt or vntol, a shorter maximum step, a PWL STROBE, wire loads, or a resistor in place of the bias filter MOS each left at least one sample failing.
-  Fix: the comparator bench runs with `maxord=1`, at about 2.5 times the time points. All 30 samples then ran.
+  Fix: the comparator bench ran with `maxord=1`, at about 2.5 times the time points, and all 30 samples then ran. It has since gone back to second-order gear and then to the project's settings (below).
 - Once the project moved to vntol = 1e-7, one of the 30 comparator samples (seed 28) stopped with "timestep too small" at node IBIAS.
   Cause: the tighter vntol together with first-order gear in this bench.
-  Fix: the comparator bench keeps the default vntol of 1e-6, the setting under which all 30 samples had run.
+  Fix: the comparator bench kept the default vntol of 1e-6, the setting under which all 30 samples had run, until it moved to the project's settings (below). The node named in the stop says little (below).
 - The staircase bench cost about 60 s of CPU a run, 34 runs in CI.
   Cause: two passes of 34 slots, with about 20 000 time points each (41% rejected) under first-order gear. The strobe edges, not the staircase corners, take most of them.
   Fix: a successive approximation of 9 decisions a swap state in one transient, paused before each level ramp, at 19 slots instead of 70.
 - The staircase bench's thresholds were up to 0.04 mV off and its kick 3 to 4% low, against a run at reltol 1e-6.
   Cause: first-order gear at reltol 1e-4.
-  Fix: second-order gear at the project's reltol of 1e-5, which agrees with reltol 1e-6 within 0.1 uV in threshold and 2 uV in kick on four seeds.
+  Fix: second-order gear at reltol 1e-5, the project's setting then, which agreed with reltol 1e-6 within 0.1 uV in threshold and 2 uV in kick on four seeds. The project's reltol of 1e-4 is less exact (below).
 - With second-order gear and the project's vntol of 1e-7, seed 13 stopped with "timestep too small" at node IBIAS on a STROBE edge.
   Cause: the same vntol hazard as seed 28 above.
-  Fix: vntol stays at 1e-6 in this bench. All 30 samples and the four corners then ran.
+  Fix: vntol stayed at 1e-6 in this bench, and all 30 samples and the four corners then ran. The bench now runs at the project's vntol of 1e-7 (below).
 - At reltol 1e-5 the operating point failed gmin and source stepping and fell back to a transient one.
   Cause: with EN low the swap pair is open, so PRE_P and PRE_N float.
-  Fix: EN is high from the start of the bench, and gmin stepping then converges.
+  Fix: EN is high from the start of the bench, and gmin stepping then converged. Nodesets now make the operating point converge directly (below).
 
 - The comparator bench loaded OUT with 3 pF, about five times the load that calibration gives OUT when the strobe fires (design review D11).
   Cause: the plan's figure of about 3 pF behind the OTA counts Ch, which only loads OUT once PH1E has closed S_az, after the decision.
   Fix: 0.66 pF, from an AC run of the stability bench's hold loop without its OTA at tt. The kick then grew from 0.29 to 0.32 mV to 0.19 to 1.02 mV over the corners, and misses the 1 mV row at ff_hot. It stays on signoff/pending; the swap-averaged threshold, which holds the kick's effect on the decision, stays within 0.06 mV.
 - Run at all four corners for the first time in the clean-clone CI of commit 818b2d6, the comparator bench's operating point at ss_cold converged only by ngspice's transient fallback, after dynamic gmin, true gmin and source stepping failed. The other corners and the 30 seeds converged directly.
-  Not fixed yet. Nodesets on the preamplifier and latch, as in the stability bench's comparator load, are the first thing to try.
+  Fixed by the bench's nodesets (next note but one).
+- The comparator bench overrode the project's settings with `reltol=1e-5 trtol=7 vntol=1e-6`, so it was not judged on `method=gear reltol=1e-4 vntol=1e-7 trtol=7` like the other benches.
+  Cause: the earlier stops at STROBE edges were put down to vntol, and the node IBIAS that ngspice named was taken as the place of the divergence. It is not: ngspice's convergence test names the first node in matrix order that has not converged, and IBIAS is the first node of this deck that no source fixes.
+  Fix: the `.options` line is gone. On the project's settings the bench ran without a stop at the four corners and over the 30 seeds. So did seeds 13 and 28 at reltol 1e-5 with vntol 1e-7, tt and seeds 1, 13 and 24 at reltol 1e-6, and the four corners and four seeds with STROBE from an inverter like the phase generator's. The divergence did not recur in this bench, so no node was found to change in the circuit. A tt run costs 7.6 s of CPU instead of 14.3 s (ss_cold 6.7 s instead of 15.3 s).
+- The operating point took 1100 to 1200 iterations of dynamic gmin stepping at every corner, and at ss_cold on the old settings it fell through to the transient start. Gmin stepping left the SR latch balanced, with COMP and COMP_B at 0.61 to 0.69 V, and nominal runs kept it there until the first strobe.
+  Cause: from the default start Newton converges on neither the OTA follower nor the latch, and the balanced latch is a solution.
+  Fix: nodesets on the bias, the OTA's inner nodes and output, the preamplifier and the latch (COMP low), centred over the corners. The operating point converges directly in 20 to 68 iterations at the four corners and in all 30 seeds, and at reltol 1e-6 as well. Without the nodeset on INP seed 26 went back to gmin stepping, and so did ss_hot with VBPC 40 mV high.
+- On the project's reltol of 1e-4 the last decisions of the search are not exact. Against reltol 1e-6 the threshold of tt and seed 1 agreed exactly, seed 13 moved by one step in the swapped state (0.039 mV in the average) and seed 24 by two steps in the unswapped threshold and 0.078 mV in the average (-0.073 against 0.005 mV). The kick reads 0.013 to 0.015 mV high. The nodesets alone, which change only the starting state, moved four of the 30 seeds by one step.
+  Cause: the step is 0.078 mV, and at reltol 1e-4 the integration of the StrongARM's race is not that exact near the threshold.
+  Not fixed. A STROBE with a breakpoint every 100 ps over its first 4 ns made seed 13 agree with reltol 1e-6 but not seed 24, at about the same CPU time.
+- With STROBE from an inverter (50 ps edges) in place of the bench's 2 ns ramp through 500 Ohm, the first decision after SWAP rose at ss_cold came out wrong with 1.9 mV of input, so the swap-averaged threshold read 0.98 mV. ngspice took steps of 270 and 540 ps across that strobe edge, against 5 to 20 ps at every other strobe. At the other corners the average moved by 0.04 to 0.23 mV, to -0.18 mV at ff_hot.
+  Not fixed. The bench keeps its 2 ns STROBE, under which this was not seen, but the phase generator drives STROBE this fast in the whole circuit.
 
 ## Trim bench
 
