@@ -35,7 +35,24 @@ VREF vref_source 0 0.55
 RREF vref_source inn 200
 
 * CONTROLS
-VSTROBE strobe_source 0 pulse(0 {vdd} {tfirst} 2n 2n {tpulse} {tslot})
+* STROBE rises in 2 ns. The corners every 50 ps over its first 3 ns are
+* breakpoints, which hold the time step to 50 ps through the StrongARM's
+* race. At the project's reltol of 1e-4 without them, a decision 0.04 mV
+* from the threshold of seed 24 came out wrong and its threshold moved by
+* two search steps against reltol 1e-6.
+VSTROBE strobe_source 0 pwl(0 0 0.05n {0.025*vdd} 0.10n {0.05*vdd} 0.15n {0.075*vdd}
++ 0.20n {0.1*vdd} 0.25n {0.125*vdd} 0.30n {0.15*vdd} 0.35n {0.175*vdd} 0.40n {0.2*vdd}
++ 0.45n {0.225*vdd} 0.50n {0.25*vdd} 0.55n {0.275*vdd} 0.60n {0.3*vdd}
++ 0.65n {0.325*vdd} 0.70n {0.35*vdd} 0.75n {0.375*vdd} 0.80n {0.4*vdd}
++ 0.85n {0.425*vdd} 0.90n {0.45*vdd} 0.95n {0.475*vdd} 1n {0.5*vdd} 1.05n {0.525*vdd}
++ 1.10n {0.55*vdd} 1.15n {0.575*vdd} 1.20n {0.6*vdd} 1.25n {0.625*vdd} 1.30n {0.65*vdd}
++ 1.35n {0.675*vdd} 1.40n {0.7*vdd} 1.45n {0.725*vdd} 1.50n {0.75*vdd}
++ 1.55n {0.775*vdd} 1.60n {0.8*vdd} 1.65n {0.825*vdd} 1.70n {0.85*vdd}
++ 1.75n {0.875*vdd} 1.80n {0.9*vdd} 1.85n {0.925*vdd} 1.90n {0.95*vdd}
++ 1.95n {0.975*vdd} 2n {vdd} 2.05n {vdd} 2.10n {vdd} 2.15n {vdd} 2.20n {vdd}
++ 2.25n {vdd} 2.30n {vdd} 2.35n {vdd} 2.40n {vdd} 2.45n {vdd} 2.50n {vdd} 2.55n {vdd}
++ 2.60n {vdd} 2.65n {vdd} 2.70n {vdd} 2.75n {vdd} 2.80n {vdd} 2.85n {vdd} 2.90n {vdd}
++ 2.95n {vdd} 3n {vdd} {tpulse+2n} {vdd} {tpulse+4n} 0 {tslot} 0) r=0 td={tfirst}
 RSTROBE strobe_source strobe 500
 * EN is high from the start, because with EN low the preamplifier gates
 * float and the operating point falls back to a transient one

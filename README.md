@@ -64,7 +64,7 @@ signoff/pending lists what is open, and CI prints it: the comparator's kick of 1
 - The largest trim step passes 0.4 mV in 9 of the 10 mismatch seeds (make trim-mismatch). No locked row holds the step in mismatch.
 - The calibration runs with the SAR's DAC disconnected, where the pedestal at code 32 is about 0.17 mV lower than in operation, which leaves that much of the pedestal after trim.
 - The coupling of 0.43 fF from OUT onto X (target 0.1 fF).
-- The comparator bench's thresholds on the project's reltol of 1e-4 can sit one search step (0.078 mV) from a run at reltol 1e-6, and the kick reads about 0.014 mV high.
+- The comparator bench resolves a threshold to one search step (0.078 mV, 0.039 mV in the swap average) against a run at reltol 1e-6, and its kick reads 0.013 to 0.016 mV high.
 - With STROBE as fast as the phase generator drives it, the comparator bench integrates one strobe with steps of several hundred ps and reads a wrong decision at ss_cold.
 - The model has no DNL term, and its records use the trim step and pre-trim pedestal of the CI of commit d0fb7a9.
 

@@ -185,17 +185,17 @@ Each note gives what failed, the cause and the fix, in the order met.
 - The comparator bench loaded OUT with 3 pF, about five times the load that calibration gives OUT when the strobe fires (design review D11).
   Cause: the plan's figure of about 3 pF behind the OTA counts Ch, which only loads OUT once PH1E has closed S_az, after the decision.
   Fix: 0.66 pF, from an AC run of the stability bench's hold loop without its OTA at tt. The kick then grew from 0.29 to 0.32 mV to 0.19 to 1.02 mV over the corners, and misses the 1 mV row at ff_hot. It stays on signoff/pending; the swap-averaged threshold, which holds the kick's effect on the decision, stays within 0.06 mV.
-- Run at all four corners for the first time in the clean-clone CI of commit 818b2d6, the comparator bench's operating point at ss_cold converged only by ngspice's transient fallback, after dynamic gmin, true gmin and source stepping failed. The other corners and the 30 seeds converged directly.
+- Run at all four corners for the first time in the clean-clone CI of commit 818b2d6, the comparator bench's operating point at ss_cold converged only by ngspice's transient fallback, after dynamic gmin, true gmin and source stepping failed. The other corners and the 30 seeds converged by dynamic gmin stepping.
   Fixed by the bench's nodesets (next note but one).
 - The comparator bench overrode the project's settings with `reltol=1e-5 trtol=7 vntol=1e-6`, so it was not judged on `method=gear reltol=1e-4 vntol=1e-7 trtol=7` like the other benches.
   Cause: the earlier stops at STROBE edges were put down to vntol, and the node IBIAS that ngspice named was taken as the place of the divergence. It is not: ngspice's convergence test names the first node in matrix order that has not converged, and IBIAS is the first node of this deck that no source fixes.
-  Fix: the `.options` line is gone. On the project's settings the bench ran without a stop at the four corners and over the 30 seeds. So did seeds 13 and 28 at reltol 1e-5 with vntol 1e-7, tt and seeds 1, 13 and 24 at reltol 1e-6, and the four corners and four seeds with STROBE from an inverter like the phase generator's. The divergence did not recur in this bench, so no node was found to change in the circuit. A tt run costs 7.6 s of CPU instead of 14.3 s (ss_cold 6.7 s instead of 15.3 s).
+  Fix: the `.options` line is gone. On the project's settings the bench ran without a stop at the four corners and over the 30 seeds. So did seeds 13 and 28 at reltol 1e-5 with vntol 1e-7, tt and eight seeds at reltol 1e-6, and the four corners and four seeds with STROBE from an inverter like the phase generator's. The divergence did not recur in this bench, so no node was found to change in the circuit. A tt run cost 7.5 s of CPU instead of 14.2 s (ss_cold 6.7 s instead of 15.2 s), before the STROBE breakpoints of the next note but one.
 - The operating point took 1100 to 1200 iterations of dynamic gmin stepping at every corner, and at ss_cold on the old settings it fell through to the transient start. Gmin stepping left the SR latch balanced, with COMP and COMP_B at 0.61 to 0.69 V, and nominal runs kept it there until the first strobe.
   Cause: from the default start Newton converges on neither the OTA follower nor the latch, and the balanced latch is a solution.
   Fix: nodesets on the bias, the OTA's inner nodes and output, the preamplifier and the latch (COMP low), centred over the corners. The operating point converges directly in 20 to 68 iterations at the four corners and in all 30 seeds, and at reltol 1e-6 as well. Without the nodeset on INP seed 26 went back to gmin stepping, and so did ss_hot with VBPC 40 mV high.
-- On the project's reltol of 1e-4 the last decisions of the search are not exact. Against reltol 1e-6 the threshold of tt and seed 1 agreed exactly, seed 13 moved by one step in the swapped state (0.039 mV in the average) and seed 24 by two steps in the unswapped threshold and 0.078 mV in the average (-0.073 against 0.005 mV). The kick reads 0.013 to 0.015 mV high. The nodesets alone, which change only the starting state, moved four of the 30 seeds by one step.
-  Cause: the step is 0.078 mV, and at reltol 1e-4 the integration of the StrongARM's race is not that exact near the threshold.
-  Not fixed. A STROBE with a breakpoint every 100 ps over its first 4 ns made seed 13 agree with reltol 1e-6 but not seed 24, at about the same CPU time.
+- On the project's reltol of 1e-4 the search's decisions near the threshold were not exact. Against reltol 1e-6 the thresholds of tt and seed 1 agreed, seed 13 moved by one step in the swapped state (0.039 mV in the average), and seed 24 by two steps in the unswapped state and 0.078 mV in the average (-0.073 against 0.005 mV), from one decision 0.04 mV below its threshold. Adding the nodesets alone moved four of the 30 seeds by one step.
+  Cause: the time step through the StrongARM's race. With trtol 1 in place of 7, and reltol still 1e-4, seed 24 agreed with reltol 1e-6, so Newton's tolerance was not the cause. Before the strobe only SA_TAIL and the latch's inner nodes, which float while STROBE is low, differed by about 1 mV between the two runs. A PMOS that held SA_TAIL at VDD during reset did not bring seed 24 into agreement and raised the kick by 12%.
+  Fix: STROBE is a PWL whose corners every 50 ps over its first 3 ns are breakpoints. Seeds 12, 13, 24 and 26 then agree with reltol 1e-6, and seeds 17, 28 and 29 still differ by one step (0.039 mV in the average). The earlier reltol 1e-5 was no better, with seeds 12 and 26 one step off, so one step is what a decision this close to the threshold can resolve. The 30-seed range of the average is the same as on reltol 1e-5. Breakpoints every 100 ps over 4 ns were not enough for seed 24. A tt run costs 11.8 s of CPU instead of 7.5 s. The kick still reads 0.013 to 0.016 mV high against reltol 1e-6 (1.030 mV at ff_hot). Breakpoints on the falling edge as well cut that by a quarter at 1.4 times the cost, so they were left out.
 - With STROBE from an inverter (50 ps edges) in place of the bench's 2 ns ramp through 500 Ohm, the first decision after SWAP rose at ss_cold came out wrong with 1.9 mV of input, so the swap-averaged threshold read 0.98 mV. ngspice took steps of 270 and 540 ps across that strobe edge, against 5 to 20 ps at every other strobe. At the other corners the average moved by 0.04 to 0.23 mV, to -0.18 mV at ff_hot.
   Not fixed. The bench keeps its 2 ns STROBE, under which this was not seen, but the phase generator drives STROBE this fast in the whole circuit.
 
