@@ -66,6 +66,7 @@ signoff/pending lists what is open, and CI prints it: the comparator's kick of 1
 - The coupling of 0.43 fF from OUT onto X (target 0.1 fF).
 - The comparator bench resolves a threshold to one search step (0.078 mV, 0.039 mV in the swap average) against a run at reltol 1e-6, and its kick reads 0.013 to 0.016 mV high.
 - With STROBE as fast as the phase generator drives it, the comparator bench integrates one strobe with steps of several hundred ps and reads a wrong decision at ss_cold.
+- With STROBE from the phase generator, the comparator bench's circuit still stops now and then at the STROBE fall (about one run in 60 at ss_hot), as the whole circuit does. The diverging device is not found.
 - The model has no DNL term, and its records use the trim step and pre-trim pedestal of the CI of commit d0fb7a9.
 
 ## CI record

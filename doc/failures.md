@@ -198,6 +198,9 @@ Each note gives what failed, the cause and the fix, in the order met.
   Fix: STROBE is a PWL whose corners every 50 ps over its first 3 ns are breakpoints. Seeds 12, 13, 24 and 26 then agree with reltol 1e-6, and seeds 17, 28 and 29 still differ by one step (0.039 mV in the average). The earlier reltol 1e-5 was no better, with seeds 12 and 26 one step off, so one step is what a decision this close to the threshold can resolve. The 30-seed range of the average is the same as on reltol 1e-5. Breakpoints every 100 ps over 4 ns were not enough for seed 24. A tt run costs 11.8 s of CPU instead of 7.5 s. The kick still reads 0.013 to 0.016 mV high against reltol 1e-6 (1.030 mV at ff_hot). Breakpoints on the falling edge as well cut that by a quarter at 1.4 times the cost, so they were left out.
 - With STROBE from an inverter (50 ps edges) in place of the bench's 2 ns ramp through 500 Ohm, the first decision after SWAP rose at ss_cold came out wrong with 1.9 mV of input, so the swap-averaged threshold read 0.98 mV. ngspice took steps of 270 and 540 ps across that strobe edge, against 5 to 20 ps at every other strobe. At the other corners the average moved by 0.04 to 0.23 mV, to -0.18 mV at ff_hot.
   Not fixed. The bench keeps its 2 ns STROBE, under which this was not seen, but the phase generator drives STROBE this fast in the whole circuit.
+- The stop was reproduced outside the search, in the bench's circuit at ss_hot with a fixed input near the threshold and the step ceiling of the whole-circuit benches (20 ns). With STROBE from the phase generator itself (its STROBE falls 42 ns after CLK rises, so no source breakpoint lies near the fall), one of 60 input levels stopped with "timestep too small" 2.6 ns before STROBE fell. With STROBE from three inverters fed by a 20 ns ramp, 4 of 30 levels stopped at the fall.
+  Cause, partly found: the last accepted points were 2 to 3 ns apart while the phase generator's SN left VSS and D3 crossed its threshold, and every node of the next attempted step was NaN (`set ngdebug`), which is the kit's PSP model overflowing in a Newton iterate. IBIAS is named only because it is the first node. The device that overflows was not found. 2 fF on the inverter chain's two inner nodes removed the stops (0 of 20), but 2 fF on STROBE (2 of 30) and on the phase generator's SN and its stack nodes (2 of 40) did not, and without the comparator on STROBE the chain never stopped. At a few percent a run, a single passing run proves nothing.
+  Not fixed. This is the stop of the whole circuit at the STROBE fall (design review D18), whose bench clock has breakpoints only up to 24 ns after CLK rises.
 
 ## Trim bench
 
