@@ -67,8 +67,13 @@ XMS2N3 SN2 D3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XMS2P1 SN CALEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMS2P2 SN CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMS2P3 SN D3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMS3N STROBE SN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMS3P STROBE SN VDD VDD sg13_lv_pmos w=1u l=0.13u
+* The STROBE driver is weak on purpose. Its edges of 1.2 to 2.7 ns match
+* the 2 ns STROBE under which the comparator bench characterises the
+* comparator, and an edge of 0.2 ns, which the step control cannot see
+* coming 20 to 45 ns after the clock's last breakpoint, was met by a
+* Newton step of 2.5 ns across the NAND, STROBE and the StrongARM's reset.
+XMS3N STROBE SN VSS VSS sg13_lv_nmos w=0.15u l=0.8u ; fall 1.5 ns at tt into the comparator
+XMS3P STROBE SN VDD VDD sg13_lv_pmos w=0.2u l=0.4u  ; rise 1.6 ns at tt
 
 * WIRE ESTIMATES
 * Each inner node carries its wiring, about 1 fF for a stack node and 2 fF

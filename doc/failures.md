@@ -168,7 +168,7 @@ Each note gives what failed, the cause and the fix, in the order met.
   Not fixed. The cost a slot is set by the PSP evaluations of the idle channel cells, which no setting can skip, and by the number of transitions that the phase generator makes. The levers that remain are a channel cell with fewer devices and a phase generator with fewer sequential transitions, each a change of a verified block, and neither gives the 2.7 times alone.
 - The pedestal bench with the frame bench's static levels stopped with "timestep too small, cause unrecorded" at 16.4397 us at ss, 1.14 V, 85 C with bcs passives, during calibration and 33.4 ns after a rising CLK edge, where STROBE falls (design review D18). The same deck ran through with 2 fF added to any of several nodes, one of them unrelated, so a single run cannot tell a cause from a perturbation.
   Cause: `set ngdebug` showed every node NaN, as in the stop above. A floating-point trap loaded before ngspice stopped the run in the PSP evaluation of the comparator's SET buffer (XMBOP), and the Newton iterate that it was evaluating had the phase generator's NAND output SN at 2.4 kV, STROBE at 10 kV, and the comparator's SET, SA_OUTN, SA_OUTP and SA_DP at 0.7 to 54 MV, with every other block within a few volts. STROBE falls when the STROBE ramp crosses the NAND's threshold, 20 to 45 ns after CLK rises, outside the bench clock's 1 ns breakpoint windows, so Newton took a step of 2.5 ns across it. The NAND output and its two stack nodes had no wire load, only about 1 to 3 fF of junctions and gates, and the NAND, the STROBE inverter and the StrongARM's reset form a cascade of high-gain stages, so the step linearised at the NAND's threshold threw STROBE and the latch far past the rails. The kit's PSP model has no voltage limiting, so the iterate overflowed, and ngspice retried from it.
-  Fix: every inner node of the phase generator carries its estimated wiring, as every other block already did, 1 fF on a stack node and 2 fF on a gate output, with 4 fF on STROBE. The STROBE ramp now runs only during calibration. make robust runs the pedestal bench with this deck's levels and a seeded set at the four corners and at this crossing, and CI runs the pedestal bench 14 times.
+  Fix: the STROBE driver is weak on purpose, with edges of 1.2 to 2.7 ns over the corners, as the 2 ns STROBE of the comparator bench, so the step control sees the fall begin and follows it. Every inner node of the phase generator also carries its estimated wiring, as every other block already did, 1 fF on a stack node and 2 fF on a gate output, with 4 fF on STROBE, and the STROBE ramp runs only during calibration. The comparator bench showed that 2 fF on SN and its stack alone leaves stops (2 of 40 levels), so the wiring is not the cure by itself. make robust runs the pedestal bench with this deck's levels and a seeded set at the four corners and at this crossing, and CI runs the pedestal bench 14 times.
 - The phase generator with one hold ramp and a STROBE ramp that rests outside calibration took the frame bench at tt from 70 881 to 64 372 Newton iterations (-9%), with 15 201 accepted and 3 516 rejected points against 16 262 and 3 885. Ideal phase sources with the new generator's edge times took 52 196 iterations and 1 978 rejected points (-26%), so the generator recovers only about a third of what ideal sources give.
   Cause: the new generator makes five edges on PH1, PH1E and PH2 a slot instead of six, and the phase order leaves no fewer (three after CLK falls, two after it rises). Most of the remaining difference is in rejected points. Our reading is that a transistor edge, unlike a source's, arrives with no breakpoint ahead of it, so the step that meets it and the channel cells' response is rejected until it shrinks. The ramps themselves are smooth and take few points.
   Not fixed. Softer edges on the large loads were not tried, because PH1, PH1E and PH2 keep their drive strength.
