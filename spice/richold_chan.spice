@@ -8,11 +8,12 @@ XMS VIN GATE BUS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; Ron under 1 kOhm at 0.8 V,
 XCB TOP BOTTOM cap_cmim w=11u l=11u ; 183 fF, keeps Ron within 1 kOhm with the wiring on GATE, TOP and PASS
 
 * PH GATED BY SEL
-* PH enters only at the drains of XMG and XMGP, so no node of an idle cell
-* follows it. ON and OFF form a latch that XMG sets, and XMGP keeps ON on
-* PH until PH falls even if SEL drops first.
+* PH enters only at the drain of XMG, so no node of an idle cell follows
+* it. ON and OFF form a latch that XMG sets and resets. XMGP completes ON
+* from SEL rather than PH, so with SEL low the latch has no second state,
+* and an operating point with PH high cannot leave an idle cell on.
 XMG ON SEL PH VSS sg13_lv_nmos w=0.6u l=0.13u     ; lifts ON only to VDD - Vth, about 0.5 V at ss_cold
-XMGP ON OFF PH TOP sg13_lv_pmos w=0.3u l=0.13u    ; completes ON to VDD once OFF has fallen
+XMGP ON OFF SEL TOP sg13_lv_pmos w=0.15u l=0.13u  ; narrow, XMG must pull ON below the trip point against it
 XMKEEP ON OFF VSS VSS sg13_lv_nmos w=0.15u l=4u   ; weak, XMG must lift ON past the trip point against it
 XMNP OFF ON VDD TOP sg13_lv_pmos w=0.15u l=1u     ; trip point below 0.45 V at ss_cold
 XMNN OFF ON VSS VSS sg13_lv_nmos w=1u l=0.13u
