@@ -320,7 +320,7 @@ CHAN_DEVICES = [
     ("tap", "ptap1", "VSS", None),
     ("XMG", "nmos", 0.6, 0.13, 1, "ON", "SEL", "PH", "VSS", None),
     ("XMNN", "nmos", 1.0, 0.13, 1, "OFF", "ON", "VSS", "VSS", None),
-    ("XMKEEP", "nmos", 0.15, 4.0, 1, "ON", "OFF", "VSS", "VSS", None),
+    ("XMKEEP", "nmos", 0.15, 8.0, 1, "ON", "VDD", "VSS", "VSS", None),
     ("XMRB", "nmos", 0.3, 0.13, 1, "SINK", "OFF", "VSS", "VSS", None),
     ("XMRS", "nmos", 0.3, 0.13, 1, "BOTTOM", "SEL", "SINK", "VSS", None),
     ("XMRP", "nmos", 0.15, 4.0, 1, "BOTTOM", "PRE", "SINK", "VSS", None),
@@ -335,8 +335,8 @@ CHAN_BOOST = (11.0, 11.0)  # XCB, TOP over BOTTOM
 # PH keeps to the outer rows, next to VSS and PRE, because a few fF from PH
 # onto ON or OFF kick an idle cell's weakly held ON at every edge.
 CHAN_UPPER = ["PH", "VSS", "VIN", "BUS", "SINK SEL", "OFF", "ON", "PASS", "GATE", "VDD", "BOTTOM", "TOP"]
-CHAN_LOWER = ["OFF", "ON", "PASS", "GATE", "SEL", "PRE", "PH"]
-CHAN_LINKS = ["OFF", "ON", "PASS", "GATE", "PH", "SEL"]
+CHAN_LOWER = ["OFF", "ON", "PASS", "GATE", "VDD", "SEL", "PRE", "PH"]
+CHAN_LINKS = ["OFF", "ON", "PASS", "GATE", "VDD", "PH", "SEL"]
 CHAN_WEST = {"upper": ["VIN", "VDD", "VSS"], "lower": ["SEL", "PRE", "PH"]}
 
 
