@@ -54,7 +54,7 @@ XCELL VIN BUS SEL PRE PH VDD VSS richold_chan
 * WIRE ESTIMATES
 XWG XCELL.GATE VSS cap_cmim w=1.6u l=1.6u     ; 4 fF, 25 um of Metal1 and Metal2 to both fingers of XMS, XMPC and the clamp
 XWT XCELL.TOP VSS cap_cmim w=1.4u l=1.4u      ; 3 fF, via stack from the MIM top plate and 15 um to the PMOS
-XWN XCELL.TOP VSS cap_cmim w=2.4u l=2.4u      ; 9 fF, n-well of the six PMOS to substrate, about 30 um2 and 30 um of edge
+XWN XCELL.TOP VSS cap_cmim w=2.4u l=2.4u      ; 9 fF, n-well of the six PMOS to substrate, 26 um2 and 42 um of edge as drawn
 XWB XCELL.BOTTOM VSS cap_cmim w=1.6u l=1.6u   ; 4 fF, Metal5 bottom plate of XCB to substrate and 15 um of wire
 XWP XCELL.PASS VSS cap_cmim w=1.15u l=1.15u   ; 2 fF, 10 um of Metal1 to seven devices
 XWO XCELL.ON VSS cap_cmim w=1.15u l=1.15u     ; 2 fF, 10 um of Metal1 to seven devices

@@ -67,13 +67,13 @@ Each note gives what failed, the cause and the fix, in the order met.
   Fix: PH moved to the outer track rows next to VSS and PRE, with XMG beside the PMOS that completes ON. The extraction now has 1.4 fF from PH onto ON, and core_settle is 1.6 uV at ss_hot.
 - core_settle was 2.75 mV at ss_cold, where the core bench's operating point came only from ngspice's transient fallback.
   Cause: XMGP completed ON from PH, so with PH high the latch of an idle cell had a second state, ON high and OFF low, and the fallback found it in both cells of the core. The reference channel then started on, with its boost capacitor half empty.
-  Fix: XMGP completes ON from SEL, so with SEL low ON cannot stay high. XMG, three times the strength of XMGP, still pulls ON below the trip point when PH falls. PH then reaches the cell only at XMG's drain, and the extraction has 0.47 fF from PH onto ON.
-- The frame bench stopped at tt with "timestep too small, cause unrecorded" 601 ns after power-up.
-  Cause: the keeper of ON was gated by OFF. In the power-up from 0 V both cells of the core were left with ON floating at 0.45 V and OFF at 0.15 to 0.26 V, near the inverter's trip point, with the keeper off. The latch resolved slowly, and the fast flip at its end stopped the transient.
-  Fix: the keeper's gate is on VDD, so ON has no floating state, at 0.15/8 um so that XMG still lifts ON past the trip point. Its current flows only while a cell is on. The idle ripple from the PH edges also fell from 11 mV to 0.2 mV.
+  Fix: XMGP completes ON from SEL, so with SEL low ON cannot stay high. XMG (0.6 um NMOS) still overpowers XMGP (0.15 um PMOS) and pulls ON below the trip point when PH falls. PH then reaches the cell only at XMG's drain, and the extraction has 0.47 fF from PH onto ON.
 - The first drawing with XMGP on SEL failed DRC on the Metal3 minimum area of 0.144 um2.
   Cause: the upper tracks of SEL and PH each had a single drop, 0.29 um long.
   Fix: the strip stretches a track with one drop to 0.74 um.
+- The frame bench stopped at tt with "timestep too small, cause unrecorded" 601 ns after power-up.
+  Cause: the keeper of ON was gated by OFF. In the power-up from 0 V both cells of the core were left with ON floating at 0.45 V and OFF at 0.15 to 0.26 V, near the inverter's trip point, with the keeper off. The stop came while that latch was still resolving, with OFF rising from 0.16 to 0.26 V over the last 100 ns.
+  Fix: the keeper's gate is on VDD, so ON has no floating state, at 0.15/8 um so that XMG still lifts ON past the trip point. Its current flows only while a cell is on. The idle ripple from the PH edges also fell from 11 mV to 0.2 mV.
 
 ## OTA (richold_ota) and hold switch (richold_hold)
 
