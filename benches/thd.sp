@@ -16,7 +16,7 @@ richold thd: 0.5 Vpp 15 kHz on channel 3 in single-channel mode, 128 held values
 * of richold_chan_wired with SEL and PRE low, so PASS is high
 .subckt idle_channel VIN BUS VDD VSS
 XMS VIN GATE BUS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMCC GATE VDD ON VSS sg13_lv_nmos w=0.6u l=0.13u
+XMCC GATE VDD ON VSS sg13_lv_nmos w=0.15u l=1.5u
 XMKEEP ON VDD VSS VSS sg13_lv_nmos w=0.15u l=8u
 XWG GATE VSS cap_cmim w=1.6u l=1.6u
 XWO ON VSS cap_cmim w=1.15u l=1.15u

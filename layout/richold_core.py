@@ -325,7 +325,7 @@ CHAN_DEVICES = [
     ("XMRS", "nmos", 0.3, 0.13, 1, "BOTTOM", "SEL", "SINK", "VSS", None),
     ("XMRP", "nmos", 0.15, 4.0, 1, "BOTTOM", "PRE", "SINK", "VSS", None),
     ("tap", "ptap1", "VSS", None),
-    ("XMCC", "nmos", 0.6, 0.13, 1, "GATE", "PASS", "ON", "VSS", None),
+    ("XMCC", "nmos", 0.15, 1.5, 1, "GATE", "PASS", "ON", "VSS", None),
     ("XMKP", "nmos", 0.6, 0.13, 1, "PASS", "ON", "BOTTOM", "VSS", None),
     ("XMIN", "nmos", 0.5, 0.13, 1, "VIN", "GATE", "BOTTOM", "VSS", None),
     ("XMS", "nmos", 2.0, 0.13, 2, "VIN", "GATE", "BUS", "VSS", None),

@@ -30,7 +30,7 @@ XMIN VIN GATE BOTTOM VSS sg13_lv_nmos w=0.5u l=0.13u  ; BOTTOM onto VIN in 2 ns
 * GATE CLAMP
 * The clamp sinks into ON through XMG and is gated by PASS, so PASS is
 * already leaving BOTTOM when GATE starts to fall.
-XMCC GATE PASS ON VSS sg13_lv_nmos w=0.6u l=0.13u
+XMCC GATE PASS ON VSS sg13_lv_nmos w=0.15u l=1.5u
 
 * BOTTOM PLATE
 * BOTTOM is pulled to VSS while the switch is off and the cell is on SEL or

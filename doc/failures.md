@@ -74,6 +74,9 @@ Each note gives what failed, the cause and the fix, in the order met.
 - The frame bench stopped at tt with "timestep too small, cause unrecorded" 601 ns after power-up.
   Cause: the keeper of ON was gated by OFF. In the power-up from 0 V both cells of the core were left with ON floating at 0.45 V and OFF at 0.15 to 0.26 V, near the inverter's trip point, with the keeper off. The stop came while that latch was still resolving, with OFF rising from 0.16 to 0.26 V over the last 100 ns.
   Fix: the keeper's gate is on VDD, so ON has no floating state, at 0.15/8 um so that XMG still lifts ON past the trip point. Its current flows only while a cell is on. The idle ripple from the PH edges also fell from 11 mV to 0.2 mV.
+- In the chan bench at ff_hot TOP stood 1.45 V above GATE for up to 1 ns at each turn-off of S_fb (1.35 V in the channel), across XMPC's oxide, against 1.30 V in the 21-MOS cell. The steady-state oxide row cannot see it.
+  Cause: the clamp (0.6/0.13 um) pulled GATE to VSS in 0.5 ns, while BOTTOM, and TOP with it, only fell once OFF had risen through the weak XMNP about 1 ns later.
+  Fix: XMCC at 0.15/1.5 um, so GATE falls with BOTTOM. The largest transient gate voltage of the cell at ff_hot is now 1.30 V (OFF against VSS), equal to the 21-MOS cell's 1.30 V.
 
 ## OTA (richold_ota) and hold switch (richold_hold)
 
