@@ -14,9 +14,9 @@ XCB TOP BOTTOM cap_cmim w=11u l=11u ; 183 fF, keeps Ron within 1 kOhm with the w
 * and an operating point with PH high cannot leave an idle cell on.
 XMG ON SEL PH VSS sg13_lv_nmos w=0.6u l=0.13u     ; lifts ON only to VDD - Vth, about 0.5 V at ss_cold
 XMGP ON OFF SEL TOP sg13_lv_pmos w=0.15u l=0.13u  ; narrow, XMG must pull ON below the trip point against it
-XMKEEP ON VDD VSS VSS sg13_lv_nmos w=0.15u l=8u   ; always on, so ON has no floating state at power-up, and weak, so XMG lifts ON past the trip point
+XMKEEP ON VDD VSS VSS sg13_lv_nmos w=0.15u l=8u   ; always on, so ON never floats at power-up, and weak, so XMG lifts ON past the trip point
 XMNP OFF ON VDD TOP sg13_lv_pmos w=0.15u l=1u     ; trip point below 0.45 V at ss_cold
-XMNN OFF ON VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMNN OFF ON VSS VSS sg13_lv_nmos w=1u l=0.13u     ; wide for the low trip point
 
 * GATE DRIVE
 * The PMOS have their wells on TOP, which rises to VIN + VDD while the
@@ -30,7 +30,7 @@ XMIN VIN GATE BOTTOM VSS sg13_lv_nmos w=0.5u l=0.13u  ; BOTTOM onto VIN in 2 ns
 * GATE CLAMP
 * The clamp sinks into ON through XMG and is gated by PASS, so PASS is
 * already leaving BOTTOM when GATE starts to fall.
-XMCC GATE PASS ON VSS sg13_lv_nmos w=0.15u l=1.5u
+XMCC GATE PASS ON VSS sg13_lv_nmos w=0.15u l=1.5u ; weak, GATE falls no faster than BOTTOM and TOP at turn-off
 
 * BOTTOM PLATE
 * BOTTOM is pulled to VSS while the switch is off and the cell is on SEL or
