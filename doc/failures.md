@@ -240,10 +240,10 @@ Each note gives what failed, the cause and the fix, in the order met.
   Cause: the time step through the StrongARM's race. With trtol 1 in place of 7, and reltol still 1e-4, seed 24 agreed with reltol 1e-6, so Newton's tolerance was not the cause. Before the strobe only SA_TAIL and the latch's inner nodes, which float while STROBE is low, differed by about 1 mV between the two runs. A PMOS that held SA_TAIL at VDD during reset did not bring seed 24 into agreement and raised the kick by 12%.
   Fix: STROBE is a PWL whose corners every 50 ps over its first 3 ns are breakpoints. Seeds 12, 13, 24 and 26 then agree with reltol 1e-6, and seeds 17, 28 and 29 still differ by one step (0.039 mV in the average). The earlier reltol 1e-5 was no better, with seeds 12 and 26 one step off, so one step is what a decision this close to the threshold can resolve. The 30-seed range of the average is the same as on reltol 1e-5. Breakpoints every 100 ps over 4 ns were not enough for seed 24. A tt run costs 11.8 s of CPU instead of 7.5 s. The kick still reads 0.013 to 0.016 mV high against reltol 1e-6 (1.030 mV at ff_hot). Breakpoints on the falling edge as well cut that by a quarter at 1.4 times the cost, so they were left out.
 - With STROBE from an inverter (50 ps edges) in place of the bench's 2 ns ramp through 500 Ohm, the first decision after SWAP rose at ss_cold came out wrong with 1.9 mV of input, so the swap-averaged threshold read 0.98 mV. ngspice took steps of 270 and 540 ps across that strobe edge, against 5 to 20 ps at every other strobe. At the other corners the average moved by 0.04 to 0.23 mV, to -0.18 mV at ff_hot.
-  Not fixed. The bench keeps its 2 ns STROBE, under which this was not seen, but the phase generator drives STROBE this fast in the whole circuit.
+  Fix: the phase generator's STROBE driver now gives edges of 1.2 to 2.7 ns over the corners, the same as the bench's STROBE, so the whole circuit strobes the comparator as the bench does.
 - The stop was reproduced outside the search, in the bench's circuit at ss_hot with a fixed input near the threshold and the step ceiling of the whole-circuit benches (20 ns). With STROBE from the phase generator itself (its STROBE falls 42 ns after CLK rises, so no source breakpoint lies near the fall), one of 60 input levels stopped with "timestep too small" 2.6 ns before STROBE fell. With STROBE from three inverters fed by a 20 ns ramp, 4 of 30 levels stopped at the fall.
   Cause, partly found: the last accepted points were 2 to 3 ns apart while the phase generator's SN left VSS and D3 crossed its threshold, and every node of the next attempted step was NaN (`set ngdebug`), which is the kit's PSP model overflowing in a Newton iterate. IBIAS is named only because it is the first node. The device that overflows was not found. 2 fF on the inverter chain's two inner nodes removed the stops (0 of 20), but 2 fF on STROBE (2 of 30) and on the phase generator's SN and its stack nodes (2 of 40) did not, and without the comparator on STROBE the chain never stopped. At a few percent a run, a single passing run proves nothing.
-  Not fixed. This is the stop of the whole circuit at the STROBE fall (design review D18), whose bench clock has breakpoints only up to 24 ns after CLK rises.
+  Fix: the weak STROBE driver and the phase generator's wire estimates (see "Whole-circuit simulation"). The same study deck with today's phase generator (9 us, clock without breakpoints, ss_hot, 150 static input levels from 0.547 to 0.553 V in steps of 40 uV) ran all 150 levels without a stop. The study decks are not committed.
 
 ## Trim bench
 
