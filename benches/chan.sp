@@ -77,6 +77,12 @@ RL3 P3BUS L3S 25k
 * the operating point to converge, and a nodeset does not help. It starts
 * at mid-scale instead, as S_fb leaves it.
 .ic v(BUS)=0.55
+* In an idle cell with SEL and PRE low, BOTTOM and SINK are held by leakage
+* alone, and at tt and ss_cold the operating point search folds there (gmin
+* stepping stalls at 6.4e-12 S) even from nodesets at the leakage solution.
+* They start at VSS, where the cell's turn-off leaves them.
+.ic v(xch.xcell.BOTTOM)=0 v(xch.xcell.SINK)=0 v(xp1.xcell.BOTTOM)=0 v(xp1.xcell.SINK)=0
+.ic v(xp2.xcell.BOTTOM)=0 v(xp2.xcell.SINK)=0 v(xp3.xcell.BOTTOM)=0 v(xp3.xcell.SINK)=0
 
 .options method=gear reltol=1e-5 trtol=7 vntol=1e-7
 
@@ -84,8 +90,10 @@ RL3 P3BUS L3S 25k
 set num_threads=1
 save v(VDD) v(SRC) v(BUS) v(OUT) v(VIN) v(SEL) v(PRE) v(PH1) v(PH2) i(VDDC)
 + v(P1IN) v(P1BUS) v(P2IN) v(P2BUS) v(P3IN) v(P3BUS)
-+ v(xch.xcell.GATE) v(xch.xcell.TOP) v(xch.xcell.BOTTOM) v(xch.xcell.PASS) v(xch.xcell.ON) v(xch.xcell.OFF) v(xch.xcell.SINK)
-+ v(xfb.xcell.GATE) v(xfb.xcell.TOP) v(xfb.xcell.BOTTOM) v(xfb.xcell.PASS) v(xfb.xcell.ON) v(xfb.xcell.OFF) v(xfb.xcell.SINK)
++ v(xch.xcell.GATE) v(xch.xcell.TOP) v(xch.xcell.BOTTOM) v(xch.xcell.PASS) v(xch.xcell.SHADOW)
++ v(xch.xcell.CHAIN) v(xch.xcell.CLAMP) v(xch.xcell.SCLAMP) v(xch.xcell.OFF) v(xch.xcell.STACK)
++ v(xfb.xcell.GATE) v(xfb.xcell.TOP) v(xfb.xcell.BOTTOM) v(xfb.xcell.PASS) v(xfb.xcell.SHADOW)
++ v(xfb.xcell.CHAIN) v(xfb.xcell.CLAMP) v(xfb.xcell.SCLAMP) v(xfb.xcell.OFF) v(xfb.xcell.STACK)
 tran 5n 10937.5n
 
 .endc

@@ -48,13 +48,13 @@ XWO1 out1 0 cap_cmim w=5.7u l=5.7u
 ECHARGE charge 0 x1 a1 1
 ESAMPLED sampled charge x1 0 0.11
 
-* The idle channel cells of the core start from their idle state. The
-* names are those of the extraction.
+* The idle channel cells in the core hold their inner nodes by leakage
+* only. The names are those of the extraction.
 .nodeset v(out1)=0.55 v(x1)=0.55 v(a1)=0.55
-.nodeset v(xcore1.xch0_gate)=0 v(xcore1.xch0_on)=0 v(xcore1.xch0_sink)=0 v(xcore1.xch0_off)={vdd}
-.nodeset v(xcore1.xch0_pass)={vdd} v(xcore1.xch0_top)={vdd} v(xcore1.xch0_bottom)={vdd}
-.nodeset v(xcore1.xchref_gate)=0 v(xcore1.xchref_on)=0 v(xcore1.xchref_sink)=0 v(xcore1.xchref_off)={vdd}
-.nodeset v(xcore1.xchref_pass)={vdd} v(xcore1.xchref_top)={vdd} v(xcore1.xchref_bottom)={vdd}
+.nodeset v(xcore1.xch0_chain)={vdd-0.20} v(xcore1.xch0_stack)={vdd-0.24}
+.nodeset v(xcore1.xch0_bottom)=0.06 v(xcore1.xch0_sink)=0.06
+.nodeset v(xcore1.xchref_chain)={vdd-0.20} v(xcore1.xchref_stack)={vdd-0.24}
+.nodeset v(xcore1.xchref_bottom)=0.06 v(xcore1.xchref_sink)=0.06
 
 * HOLD
 * X has no DC path in hold. A 1 GH inductor, noiseless and resonating
@@ -80,10 +80,10 @@ XWA2 a2 0 cap_cmim w=9.4u l=9.4u
 XWO2 out2 0 cap_cmim w=5.7u l=5.7u
 
 .nodeset v(out2)=0.55 v(x2)=0.55 v(a2)=0.55
-.nodeset v(xcore2.xch0_gate)=0 v(xcore2.xch0_on)=0 v(xcore2.xch0_sink)=0 v(xcore2.xch0_off)={vdd}
-.nodeset v(xcore2.xch0_pass)={vdd} v(xcore2.xch0_top)={vdd} v(xcore2.xch0_bottom)={vdd}
-.nodeset v(xcore2.xchref_gate)=0 v(xcore2.xchref_on)=0 v(xcore2.xchref_sink)=0 v(xcore2.xchref_off)={vdd}
-.nodeset v(xcore2.xchref_pass)={vdd} v(xcore2.xchref_top)={vdd} v(xcore2.xchref_bottom)={vdd}
+.nodeset v(xcore2.xch0_chain)={vdd-1.10} v(xcore2.xch0_stack)=0.03
+.nodeset v(xcore2.xch0_bottom)=0.05 v(xcore2.xch0_sink)=0.05
+.nodeset v(xcore2.xchref_chain)={vdd-1.10} v(xcore2.xchref_stack)=0.03
+.nodeset v(xcore2.xchref_bottom)=0.05 v(xcore2.xchref_sink)=0.05
 
 * Node damping keeps a Newton step of the operating point search from
 * throwing the PSP devices far out of range.

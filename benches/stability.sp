@@ -48,13 +48,13 @@ XDAC OUT VREF VSS VDD VDD VSS sar_load_static
 XWA A VSS cap_cmim w=9.4u l=9.4u
 XWO OUT VSS cap_cmim w=5.7u l=5.7u
 
-* The idle channel cells of the core start from their idle state. The
+* The idle channel cells hold their inner nodes by leakage only. The
 * names are those of the extraction.
 .nodeset v(out)=0.55 v(x)=0.55 v(a)=0.55
-.nodeset v(xcore.xch0_gate)=0 v(xcore.xch0_on)=0 v(xcore.xch0_sink)=0 v(xcore.xch0_off)={vdd}
-.nodeset v(xcore.xch0_pass)={vdd} v(xcore.xch0_top)={vdd} v(xcore.xch0_bottom)={vdd}
-.nodeset v(xcore.xchref_gate)=0 v(xcore.xchref_on)=0 v(xcore.xchref_sink)=0 v(xcore.xchref_off)={vdd}
-.nodeset v(xcore.xchref_pass)={vdd} v(xcore.xchref_top)={vdd} v(xcore.xchref_bottom)={vdd}
+.nodeset v(xcore.xch0_chain)={vdd-0.20} v(xcore.xch0_stack)={vdd-0.24}
+.nodeset v(xcore.xch0_bottom)=0.06 v(xcore.xch0_sink)=0.06
+.nodeset v(xcore.xchref_chain)={vdd-0.20} v(xcore.xchref_stack)={vdd-0.24}
+.nodeset v(xcore.xchref_bottom)=0.06 v(xcore.xchref_sink)=0.06
 .ends track_loop
 
 * HOLD LOOP
@@ -90,10 +90,10 @@ XWA A VSS cap_cmim w=9.4u l=9.4u
 XWO OUT VSS cap_cmim w=5.7u l=5.7u
 
 .nodeset v(out)={vhold} v(x)=0.55 v(a)={vhold}
-.nodeset v(xcore.xch0_gate)=0 v(xcore.xch0_on)=0 v(xcore.xch0_sink)=0 v(xcore.xch0_off)={vdd}
-.nodeset v(xcore.xch0_pass)={vdd} v(xcore.xch0_top)={vdd} v(xcore.xch0_bottom)={vdd}
-.nodeset v(xcore.xchref_gate)=0 v(xcore.xchref_on)=0 v(xcore.xchref_sink)=0 v(xcore.xchref_off)={vdd}
-.nodeset v(xcore.xchref_pass)={vdd} v(xcore.xchref_top)={vdd} v(xcore.xchref_bottom)={vdd}
+.nodeset v(xcore.xch0_chain)={vdd-1.10} v(xcore.xch0_stack)=0.03
+.nodeset v(xcore.xch0_bottom)=0.05 v(xcore.xch0_sink)=0.05
+.nodeset v(xcore.xchref_chain)={vdd-1.10} v(xcore.xchref_stack)=0.03
+.nodeset v(xcore.xchref_bottom)=0.05 v(xcore.xchref_sink)=0.05
 .ends hold_loop
 
 .include $ROOT/benches/sar_load_static.inc

@@ -3,23 +3,21 @@ richold thd: 0.5 Vpp 15 kHz on channel 3 in single-channel mode, 128 held values
 * In single-channel mode the logic holds channel 3 on SEL and PRE, the
 * neutral code and CAL_DONE, and none of it switches, so static levels stand
 * in for it here. Each of the 14 idle channels outside the core is reduced
-* to what bus A sees of it: the main switch with its gate clamp, the
-* keeper on ON and the estimated wiring. Every other device of richold_top
-* is kept.
+* to what bus A sees of it: the main switch with its gate clamp and the
+* estimated gate wiring. Every other device of richold_top is kept.
 
 .param slot=1562.5n
 .include $ROOT/benches/sar_load.inc
 .include $ROOT/benches/clock.inc
 
 * IDLE CHANNEL
-* the main switch, gate clamp, the keeper on ON and the wiring of GATE and ON
-* of richold_chan_wired with SEL and PRE low, so PASS is high
+* the main switch, gate clamp and gate wiring of richold_chan_wired with
+* SEL and PRE low, so OFF is high
 .subckt idle_channel VIN BUS VDD VSS
 XMS VIN GATE BUS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMCC GATE VDD ON VSS sg13_lv_nmos w=0.15u l=1.5u
-XMKEEP ON VDD VSS VSS sg13_lv_nmos w=0.15u l=8u
+XMCC GATE VDD CLAMP VSS sg13_lv_nmos w=0.6u l=0.13u
+XMCL CLAMP VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XWG GATE VSS cap_cmim w=1.6u l=1.6u
-XWO ON VSS cap_cmim w=1.15u l=1.15u
 .ends idle_channel
 
 * SUPPLY, REFERENCE, BIAS

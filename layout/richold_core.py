@@ -281,9 +281,6 @@ class Strip:
             for side in self.exits.get((bank, net), []):
                 xs.append(LEFT_EDGE if side == "west" else self.right)
             x1, x2 = min(xs) - 0.145, max(xs) + 0.145
-            if x2 - x1 < 0.72:
-                # a track with one drop is stretched east to the M3 minimum area of 0.144 um2
-                x2 = x1 + 0.74
             y = self.track_y(bank, net)
             row = (bank, self.upper[net] if bank == "upper" else self.lower[net])
             for other, (ox1, ox2) in extents.get(row, {}).items():
@@ -310,33 +307,38 @@ class Strip:
 # named tap is a well or substrate tie. Redraw the cell by editing this table
 # and the rows of its tracks.
 CHAN_DEVICES = [
+    ("tap", "ntap1", "VDD", "vdd"),
+    ("XMNP", "pmos", 0.3, 0.13, 1, "OFF", "SEL", "VDD", "VDD", "vdd"),
+    ("XMNQ", "pmos", 0.3, 0.13, 1, "OFF", "PH", "VDD", "VDD", "vdd"),
     ("tap", "ntap1", "TOP", "top"),
-    ("XMREL", "pmos", 0.15, 10.0, 1, "BOTTOM", "SEL", "PASS", "TOP", "top"),
-    ("XMNP", "pmos", 0.15, 1.0, 1, "OFF", "ON", "VDD", "TOP", "top"),
     ("XMPC", "pmos", 0.3, 0.5, 1, "VDD", "GATE", "TOP", "TOP", "top"),
+    ("XMPH", "pmos", 0.3, 0.13, 1, "VDD", "PH", "PASS", "TOP", "top"),
+    ("XMUP", "pmos", 0.15, 0.6, 1, "TOP", "SHADOW", "PASS", "TOP", "top"),
+    ("XMPS", "pmos", 0.3, 0.13, 1, "TOP", "PASS", "SHADOW", "TOP", "top"),
     ("XMPASS", "pmos", 0.15, 0.13, 1, "TOP", "PASS", "GATE", "TOP", "top"),
-    ("XMPH", "pmos", 0.3, 0.13, 1, "VDD", "ON", "PASS", "TOP", "top"),
-    ("XMGP", "pmos", 0.15, 0.13, 1, "ON", "OFF", "SEL", "TOP", "top"),
     ("tap", "ptap1", "VSS", None),
-    ("XMG", "nmos", 0.6, 0.13, 1, "ON", "SEL", "PH", "VSS", None),
-    ("XMNN", "nmos", 1.0, 0.13, 1, "OFF", "ON", "VSS", "VSS", None),
-    ("XMKEEP", "nmos", 0.15, 8.0, 1, "ON", "VDD", "VSS", "VSS", None),
-    ("XMRB", "nmos", 0.3, 0.13, 1, "SINK", "OFF", "VSS", "VSS", None),
-    ("XMRS", "nmos", 0.3, 0.13, 1, "BOTTOM", "SEL", "SINK", "VSS", None),
-    ("XMRP", "nmos", 0.15, 4.0, 1, "BOTTOM", "PRE", "SINK", "VSS", None),
+    ("XMNH", "nmos", 0.3, 0.13, 1, "OFF", "PH", "STACK", "VSS", None),
+    ("XMNS", "nmos", 0.3, 0.13, 1, "STACK", "SEL", "VSS", "VSS", None),
+    ("XMRS", "nmos", 0.3, 0.13, 1, "SINK", "SEL", "VSS", "VSS", None),
+    ("XMRP", "nmos", 0.3, 0.13, 1, "SINK", "PRE", "VSS", "VSS", None),
+    ("XMRB", "nmos", 0.3, 0.13, 1, "BOTTOM", "OFF", "SINK", "VSS", None),
+    ("XMCL", "nmos", 0.3, 0.13, 1, "CLAMP", "OFF", "VSS", "VSS", None),
+    ("XMCC", "nmos", 0.6, 0.13, 1, "GATE", "VDD", "CLAMP", "VSS", None),
+    ("XMSL", "nmos", 0.15, 0.13, 1, "SCLAMP", "OFF", "VSS", "VSS", None),
+    ("XMSC", "nmos", 0.15, 0.13, 1, "SHADOW", "VDD", "SCLAMP", "VSS", None),
     ("tap", "ptap1", "VSS", None),
-    ("XMCC", "nmos", 0.15, 1.5, 1, "GATE", "PASS", "ON", "VSS", None),
-    ("XMKP", "nmos", 0.6, 0.13, 1, "PASS", "ON", "BOTTOM", "VSS", None),
-    ("XMIN", "nmos", 0.5, 0.13, 1, "VIN", "GATE", "BOTTOM", "VSS", None),
+    ("XMKS", "nmos", 0.6, 0.13, 1, "CHAIN", "SEL", "BOTTOM", "VSS", None),
+    ("XMKP", "nmos", 0.6, 0.13, 1, "PASS", "PH", "CHAIN", "VSS", None),
+    ("XMPB", "nmos", 0.3, 0.13, 1, "PASS", "SHADOW", "BOTTOM", "VSS", None),
+    ("XMIN", "nmos", 0.5, 0.13, 1, "VIN", "SHADOW", "BOTTOM", "VSS", None),
     ("XMS", "nmos", 2.0, 0.13, 2, "VIN", "GATE", "BUS", "VSS", None),
     ("tap", "ptap1", "VSS", None),
 ]
 CHAN_BOOST = (11.0, 11.0)  # XCB, TOP over BOTTOM
-# PH keeps to the outer rows, next to VSS and PRE, because a few fF from PH
-# onto ON or OFF kick an idle cell's weakly held ON at every edge.
-CHAN_UPPER = ["PH", "VSS", "VIN", "BUS", "SINK SEL", "OFF", "ON", "PASS", "GATE", "VDD", "BOTTOM", "TOP"]
-CHAN_LOWER = ["OFF", "ON", "PASS", "GATE", "VDD", "SEL", "PRE", "PH"]
-CHAN_LINKS = ["OFF", "ON", "PASS", "GATE", "VDD", "PH", "SEL"]
+CHAN_UPPER = ["VSS", "VIN", "BUS", "STACK SINK CHAIN", "CLAMP SCLAMP", "OFF", "SHADOW", "PASS", "GATE", "VDD",
+              "BOTTOM", "TOP"]
+CHAN_LOWER = ["SEL", "PRE", "PH", "OFF", "SHADOW", "PASS", "GATE", "VDD"]
+CHAN_LINKS = ["OFF", "SHADOW", "PASS", "GATE", "VDD"]
 CHAN_WEST = {"upper": ["VIN", "VDD", "VSS"], "lower": ["SEL", "PRE", "PH"]}
 
 

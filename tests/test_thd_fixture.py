@@ -49,9 +49,9 @@ def test_idle_channel_matches_the_cell():
     cell = subcircuit(statements(CHANNEL), "richold_chan")
     wired = subcircuit(statements(CHANNEL), "richold_chan_wired")
     idle = subcircuit(statements(FIXTURE), "idle_channel")
-    wanted = {line.split()[0]: sizes(line) for line in cell + wired if line.split()[0] in ("XMS", "XMCC", "XMKEEP", "XWG", "XWO")}
+    wanted = {line.split()[0]: sizes(line) for line in cell + wired if line.split()[0] in ("XMS", "XMCC", "XMCL", "XWG")}
     got = {line.split()[0]: sizes(line) for line in idle}
-    assert len(wanted) == 5
+    assert len(wanted) == 4
     assert got == wanted
 
 

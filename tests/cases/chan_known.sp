@@ -2,7 +2,7 @@ known nodes for the channel figures
 * Ideal sources stand at every node that the figures read. BUS is 9 uV
 * above SRC, 12 uV in the fourth slot, and OUT 4 uV below BUS. The probes
 * give 600, 750 and 500 Ohm. In xch TOP dips to 0.25 V below VDD once, and
-* the largest steady difference is xfb's ON against its BOTTOM, 1.25 V.
+* the largest steady difference is xfb's OFF against its BOTTOM, 1.25 V.
 * VDDC carries 1 uA.
 .param slot=1562.5n half=781.25n vdd=1.2
 
@@ -11,9 +11,12 @@ VGATE GATE 0 1.0
 VTOP TOP 0 PWL(0 {top} {3.2*slot} {top} {3.2*slot+1n} {top-dip} {3.2*slot+6n} {top-dip} {3.2*slot+7n} {top})
 VBOTTOM BOTTOM 0 {bottom}
 VPASS PASS 0 1.1
-VON ON 0 1.2
+VSHADOW SHADOW 0 1.0
+VCHAIN CHAIN 0 0.5
+VCLAMP CLAMP 0 0.1
+VSCLAMP SCLAMP 0 0.1
 VOFF OFF 0 1.2
-VSINK SINK 0 0.1
+VSTACK STACK 0 0.1
 .ends
 .subckt cell VDD params: top=1.1 bottom=-0.02 dip=0
 XCELL VDD nodes top={top} bottom={bottom} dip={dip}
@@ -42,8 +45,10 @@ XFB VDD cell top=1.15 bottom=-0.05 dip=0
 .control
 save v(VDD) v(SRC) v(BUS) v(OUT) v(VIN) v(SEL) v(PRE) v(PH1) v(PH2) i(VDDC)
 + v(P1IN) v(P1BUS) v(P2IN) v(P2BUS) v(P3IN) v(P3BUS)
-+ v(xch.xcell.GATE) v(xch.xcell.TOP) v(xch.xcell.BOTTOM) v(xch.xcell.PASS) v(xch.xcell.ON) v(xch.xcell.OFF) v(xch.xcell.SINK)
-+ v(xfb.xcell.GATE) v(xfb.xcell.TOP) v(xfb.xcell.BOTTOM) v(xfb.xcell.PASS) v(xfb.xcell.ON) v(xfb.xcell.OFF) v(xfb.xcell.SINK)
++ v(xch.xcell.GATE) v(xch.xcell.TOP) v(xch.xcell.BOTTOM) v(xch.xcell.PASS) v(xch.xcell.SHADOW)
++ v(xch.xcell.CHAIN) v(xch.xcell.CLAMP) v(xch.xcell.SCLAMP) v(xch.xcell.OFF) v(xch.xcell.STACK)
++ v(xfb.xcell.GATE) v(xfb.xcell.TOP) v(xfb.xcell.BOTTOM) v(xfb.xcell.PASS) v(xfb.xcell.SHADOW)
++ v(xfb.xcell.CHAIN) v(xfb.xcell.CLAMP) v(xfb.xcell.SCLAMP) v(xfb.xcell.OFF) v(xfb.xcell.STACK)
 tran 5n 10937.5n
 .endc
 .include CHAN_FIGURES_CTL

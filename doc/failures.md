@@ -50,34 +50,6 @@ Each note gives what failed, the cause and the fix, in the order met.
   Cause: signoff supplies a listed cell's own subcircuit only, so the wrapper in the same file never reached decks that instantiate it.
   Fix: the wrapper is listed as a cell of its own with the channel cell's file, and the trim bench names it.
 
-- The leaner cell (PH gated by SEL inside the cell, 16 MOS) never turned on in its first cut, with ON stuck at 0.49 V and BOTTOM at 0.49 V at tt.
-  Cause: the bottom reset sank into ON through a device gated by PASS, so ON lifted BOTTOM as it rose and XMKP had no gate drive left over BOTTOM to pull PASS down.
-  Fix: the reset sinks into VSS through XMRB, gated by OFF, an inverter of ON.
-- TOP fell 0.43 V below VDD each time PRE rose on an idle cell.
-  Cause: the released bottom plate sits at VDD, and a PRE reset of 0.3/0.13 um pulled it to VSS faster than XMPC could top TOP up (0.23 V with 0.15/1 um).
-  Fix: XMRP at 0.15/4 um. TOP now stays within 0.1 V of VDD and BOTTOM reaches VSS within the PRE slot.
-- The switch never turned on at ss_cold, with ON stuck at 0.45 V.
-  Cause: XMG is an NMOS pass from PH, so it lifts ON only to VDD - Vth, about 0.45 V at ss_cold, and the inverter of ON tripped above that. With ON at 0.45 V XMKP also lost to XMPH. At tt a keeper of 0.15/0.5 um held ON at 0.44 V in the same way.
-  Fix: the inverter trips below 0.45 V (XMNN 1/0.13 um, XMNP 0.15/1 um) and the keeper is 0.15/4 um, so OFF falls, XMGP completes ON to VDD and the keeper lets go.
-- BOTTOM stayed at 0.12 V on PRE.
-  Cause: XMREL, which holds the idle bottom plate on PASS, was 0.15/4 um and fought the weak PRE reset.
-  Fix: XMREL at 0.15/10 um. BOTTOM sits 50 to 65 mV above VSS on PRE, and SEL's reset takes it to VSS before turn-on.
-- core_settle missed at ss_cold (5.7 mV) and ss_hot (26.4 mV) with the first drawing of the 16-MOS cell.
-  Cause: the PH tracks ran next to the OFF and ON tracks, and the extraction put 4.8 fF from PH onto OFF and 3.0 fF onto ON of each cell, where an idle cell holds ON only through its weak keeper.
-  Fix: PH moved to the outer track rows next to VSS and PRE, with XMG beside the PMOS that completes ON. The extraction now has 1.4 fF from PH onto ON, and core_settle is 1.6 uV at ss_hot.
-- core_settle was 2.75 mV at ss_cold, where the core bench's operating point came only from ngspice's transient fallback.
-  Cause: XMGP completed ON from PH, so with PH high the latch of an idle cell had a second state, ON high and OFF low, and the fallback found it in both cells of the core. The reference channel then started on, with its boost capacitor half empty.
-  Fix: XMGP completes ON from SEL, so with SEL low ON cannot stay high. XMG (0.6 um NMOS) still overpowers XMGP (0.15 um PMOS) and pulls ON below the trip point when PH falls. PH then reaches the cell only at XMG's drain, and the extraction has 0.47 fF from PH onto ON.
-- The first drawing with XMGP on SEL failed DRC on the Metal3 minimum area of 0.144 um2.
-  Cause: the upper tracks of SEL and PH each had a single drop, 0.29 um long.
-  Fix: the strip stretches a track with one drop to 0.74 um.
-- The frame bench stopped at tt with "timestep too small, cause unrecorded" 601 ns after power-up.
-  Cause: the keeper of ON was gated by OFF. In the power-up from 0 V both cells of the core were left with ON floating at 0.45 V and OFF at 0.15 to 0.26 V, near the inverter's trip point, with the keeper off. The stop came while that latch was still resolving, with OFF rising from 0.16 to 0.26 V over the last 100 ns.
-  Fix: the keeper's gate is on VDD, so ON has no floating state, at 0.15/8 um so that XMG still lifts ON past the trip point. Its current flows only while a cell is on. The idle ripple from the PH edges also fell from 11 mV to 0.2 mV.
-- In the chan bench at ff_hot TOP stood 1.45 V above GATE for up to 1 ns at each turn-off of S_fb (1.35 V in the channel), across XMPC's oxide, against 1.30 V in the 21-MOS cell. The steady-state oxide row cannot see it.
-  Cause: the clamp (0.6/0.13 um) pulled GATE to VSS in 0.5 ns, while BOTTOM, and TOP with it, only fell once OFF had risen through the weak XMNP about 1 ns later.
-  Fix: XMCC at 0.15/1.5 um, so GATE falls with BOTTOM. The largest transient gate voltage of the cell at ff_hot is now 1.30 V (OFF against VSS), equal to the 21-MOS cell's 1.30 V.
-
 ## OTA (richold_ota) and hold switch (richold_hold)
 
 - Open-loop gain of 52 to 58 dB in the first cuts.
