@@ -269,3 +269,22 @@ covers it.
        step of 0.395 mV leaves no room for unit mismatch. No locked row
        holds the step in mismatch, and the model has no DNL term yet.
      - make trim-mismatch (results in the datasheet)
+   * - D18
+     - Two of 15 whole-circuit runs outside the benches (the pedestal
+       bench's structure with other static levels, ss at 1.14 V and 85 C,
+       wcs and bcs passives) stopped with "timestep too small" during
+       calibration as STROBE fell, 33 to 40 ns after CLK rose.
+     - serious
+     - Reproduced at 16.44 us (frame bench's levels, bcs passives). A
+       floating-point trap put the overflow in the comparator, with the
+       Newton iterate holding the STROBE NAND's output at 2.4 kV, STROBE at
+       10 kV and the StrongARM's nodes at up to 54 MV: the STROBE fall, a
+       0.2 ns edge with no breakpoint near it, met a 2.5 ns Newton step
+       across a cascade of high-gain nodes with 1 to 3 fF. The STROBE
+       driver now gives edges of 1.2 to 2.7 ns, as the comparator bench's
+       STROBE, every inner node of the phase generator carries its wire
+       estimate, and the STROBE ramp runs only during calibration. The
+       comparator bench runs on the project's settings.
+     - make robust (two level sets at four corners and the bcs crossing);
+       a study deck of the comparator with the phase generator's STROBE,
+       150 of 150 levels without a stop; the 14 pedestal runs of CI

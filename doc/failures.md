@@ -49,6 +49,9 @@ Each note gives what failed, the cause and the fix, in the order met.
 - The frame bench stopped with "unknown subckt richold_chan_wired".
   Cause: signoff supplies a listed cell's own subcircuit only, so the wrapper in the same file never reached decks that instantiate it.
   Fix: the wrapper is listed as a cell of its own with the channel cell's file, and the trim bench names it.
+- A leaner cell of 16 MOS (commit 4069bc4, merged and reverted on main) held every chan row at the four corners and the drawn core's sign-off, and cut the load time of a whole-circuit iteration by about 15% (frame bench at tt, 3.70 against 4.34 ms) with 2.5% more iterations. PH reaches it through one NMOS gated by SEL into a small latch (ON and OFF), so an idle cell follows nothing, and a weak PMOS holds an idle bottom plate on PASS. In make robust it stopped the pedestal bench with the seeded levels at ss_cold at 1.83 us, during the supply ramp.
+  Cause: S_fb, whose SEL and PRE are tied to VDD, turns on while the supply ramps, because PH2 is high in the first hold. Its latch flipped (OFF falling from 0.93 to 0.73 V over the last accepted points) under a 20 ns step, and a floating-point trap put the overflow in its XMREL. The old cell has no latch there.
+  Not landed. The cell needs a turn-on that does not regenerate with the supply, or S_fb a cell of its own, before it can replace the old one.
 
 ## OTA (richold_ota) and hold switch (richold_hold)
 
