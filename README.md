@@ -35,7 +35,7 @@ make sim-frame      # the whole circuit over one 16-channel frame at tt
 make test           # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make sim-BENCH CORNER=ss_hot` runs any other bench at one corner (frame, residual, pedestal, calibration, thd, noise, stability, ota, comparator, trim, chan, phase), `make core` runs the drawn core's own bench, `make coupling` lists the couplings onto X from the core's extraction, `make thd-whole` runs the whole-circuit THD comparison, `make baseline` runs the transmission-gate baseline beside richold (about 90 minutes), `make logic-bench` runs the logic testbench in Icarus, `make flow` runs the logic through the OpenROAD flow, and `make linearity`, `make spectrum` and `make calibration` run the model records. A missing tool, kit or d_cosim library stops `make` with a message that names it.
+`make sim-BENCH CORNER=ss_hot` runs any other bench at one corner (frame, residual, pedestal, calibration, thd, noise, stability, ota, comparator, trim, chan, phase), `make core` runs the drawn core's own bench, `make coupling` lists the couplings onto X from the core's extraction, `make thd-whole` runs the whole-circuit THD comparison, `make robust` runs the pedestal bench with two more sets of static input levels at every corner and at ss_hot with bcs passives (about 100 CPU-minutes), `make crossings BENCH=phase` runs a block bench at the corner crossings of benches/crossings.toml, `make baseline` runs the transmission-gate baseline beside richold (about 90 minutes), `make logic-bench` runs the logic testbench in Icarus, `make flow` runs the logic through the OpenROAD flow, and `make linearity`, `make spectrum` and `make calibration` run the model records. A missing tool, kit or d_cosim library stops `make` with a message that names it.
 
 The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Verilog 13, KLayout's Python module (installed by `.ci/run` with pip), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), OpenROAD, Yosys and the OpenROAD flow scripts with their ihp-sg13g2 platform (`$FLOW_HOME`, default /opt/orfs/flow), GNU time, Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off, which the project needs and does not change. `signoff run` ends with one verdict line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
 
@@ -51,7 +51,7 @@ The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Ver
 | tb/richold_ctrl_tb.sv | self-checking logic testbench around the model, with the reset test |
 | tb/richold_records_tb.sv | the model records' bench, run by meas/linearity.py, meas/spectrum.py and meas/calibration_spread.py |
 | flow/ | the logic's OpenROAD flow: run.sh, the design configuration, the SDC, the flow's step scripts and render_png.py, which draws doc/richold_ctrl.png from the flow's GDS |
-| benches/ | ngspice decks, one a bench; whole.inc, clock.inc and sar_load.inc are the shared whole-circuit fixture, clock and SAR load, and small_signal.inc and sar_load_static.inc the shared fixture and SAR load of the stability and noise benches; the .ctl files hold the measurements written in ngspice's control language, which tests/ also runs on decks with known answers (tests/cases) |
+| benches/ | ngspice decks, one a bench; pedestal_static.py writes the pedestal deck with static levels for make robust, and crossings.toml holds the corner crossings; whole.inc, clock.inc and sar_load.inc are the shared whole-circuit fixture, clock and SAR load, and small_signal.inc and sar_load_static.inc the shared fixture and SAR load of the stability and noise benches; the .ctl files hold the measurements written in ngspice's control language, which tests/ also runs on decks with known answers (tests/cases) |
 | meas/ | measurements read by the benches' post scripts, and the baseline's table (meas/baseline.py), tested under tests/ |
 | tests/ | pytest tests, planted faults (tests/faults/) and garbled inputs (tests/cases/) |
 | signoff/ | the configurations (richold.toml of kind models, core.toml of kind analog), the locked limits and the pending list |
@@ -65,8 +65,6 @@ signoff/pending lists what is open, and CI prints it: the comparator's kick of 1
 - The calibration runs with the SAR's DAC disconnected, where the pedestal at code 32 is about 0.17 mV lower than in operation, which leaves that much of the pedestal after trim.
 - The coupling of 0.43 fF from OUT onto X (target 0.1 fF).
 - The comparator bench resolves a threshold to one search step (0.078 mV, 0.039 mV in the swap average) against a run at reltol 1e-6, and its kick reads 0.013 to 0.016 mV high.
-- With STROBE as fast as the phase generator drives it, the comparator bench integrates one strobe with steps of several hundred ps and reads a wrong decision at ss_cold.
-- With STROBE from the phase generator, the comparator bench's circuit still stops now and then at the STROBE fall (about one run in 60 at ss_hot), as the whole circuit does. The diverging device is not found.
 - The model has no DNL term, and its records use the trim step and pre-trim pedestal of the CI of commit d0fb7a9.
 
 ## CI record
