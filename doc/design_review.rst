@@ -288,3 +288,13 @@ covers it.
      - make robust (two level sets at four corners and the bcs crossing);
        a study deck of the comparator with the phase generator's STROBE,
        150 of 150 levels without a stop; the 14 pedestal runs of CI
+   * - D19
+     - The clean-clone CI took 250.3 CPU-minutes on 8 cores, so a 2-core
+       machine needs more than the 120-minute CI limit.
+     - serious
+     - Open. The phase generator now has one ramp where it had five and
+       runs its STROBE ramp only in calibration (whole-circuit iterations
+       -9%), and a 16-MOS channel cell cut the load time of an iteration
+       by about 15%, but it stopped the pedestal bench at power-up and is
+       not landed. The README's CI record gives the cost of each bench.
+     - README CI record; frame bench iteration counts in doc/failures.md
