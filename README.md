@@ -4,23 +4,23 @@ richold is a 16-to-1 bootstrapped sampling multiplexer and track-and-hold for th
 
 ## Main figures
 
-The worst value of each main row over the four corners (tt, ss_cold, ss_hot, ff_hot) and the mismatch runs, from the clean-clone CI of commit 818b2d6 (doc/datasheet.md gives every row at every corner):
+The worst value of each main row over the four corners (tt, ss_cold, ss_hot, ff_hot) and the mismatch runs, from the clean-clone CI of commit 48efe1c (doc/datasheet.md gives every row at every corner). The held figures read OUT at the rising CLK edge, where the bench's SAR switch is already half off (design review D16, open).
 
 | figure | limit | worst | from |
 |---|---|---|---|
-| pedestal after trim, every channel at 0.3, 0.55 and 0.8 V | 1 mV | 0.197 mV (corners), 0.381 mV (10 seeds) | whole circuit, extracted core |
-| residual of the previous channel after a 0.5 V step | 0.5 mV | 0.0098 mV | whole circuit, extracted core |
+| pedestal after trim, every channel at 0.3, 0.55 and 0.8 V | 1 mV | 0.202 mV (corners), 0.354 mV (10 seeds) | whole circuit, extracted core |
+| residual of the previous channel after a 0.5 V step | 0.5 mV | 0.0103 mV | whole circuit, extracted core |
 | held-output error over a 16-channel frame | 1 mV | 0.128 mV | whole circuit, extracted core |
 | calibration time | 32 clocks | 19 clocks | whole circuit and logic |
-| THD, 0.5 Vpp at 15 kHz, 128 points | -60 dBc | -84.5 dBc | THD fixture, extracted core |
+| THD, 0.5 Vpp at 15 kHz, 128 points | -60 dBc | -84.1 dBc | THD fixture, extracted core |
 | held-output noise (estimate) | 120 uVrms | 102.8 uVrms | .noise plus kT/C |
-| supply current at tt | 100 uA | 50.2 uA | whole circuit |
-| trim step, trim range | 0.4 mV, 12 mV | 0.3953 mV, 12.21 mV | extracted core |
-| model against transistors over 64 codes | 0.5 mV | 0.0020 mV | extracted core and model |
+| supply current at tt | 100 uA | 50.0 uA | whole circuit |
+| trim step, trim range | 0.4 mV, 12 mV | 0.3954 mV, 12.21 mV | extracted core |
+| model against transistors over 64 codes | 0.5 mV | 0.0024 mV | extracted core and model |
 | comparator offset sigma | 2 mV | 1.589 mV (30 seeds) | schematic |
 | routed logic: setup, hold, violations | 0 ns, 0 ns, 0 | 1.338 ns, 0.121 ns, 0 | OpenROAD flow |
 
-The core measures 131.41 by 79.98 um. Against a transmission-gate multiplexer in the same circuit, THD improves from -65.2 to -89.2 dBc at ss_cold (make baseline).
+The core measures 131.41 by 79.98 um. Against a transmission-gate multiplexer in the same circuit, THD improves from -65.2 to -89.2 dBc at ss_cold (make baseline, on the circuit of commit 818b2d6, before the phase generator changed).
 
 ## Datasheet
 
@@ -59,41 +59,75 @@ The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Ver
 
 ## Not done yet
 
-signoff/pending lists what is open, and CI prints it: the comparator's kick of 1.017 mV at ff_hot against the project's 1 mV row. More findings are open and listed here, each with its numbers in doc/failures.md:
-- The CI budget (below).
+signoff/pending lists what is open, and CI prints it: the comparator's kick of 1.030 mV at ff_hot against the project's 1 mV row. More findings are open and listed here, each with its numbers in doc/failures.md or the third design review:
+- The CI budget (below): 247.9 CPU-minutes and 37 minutes against 150 and 30 (design review D19).
+- The held figures are read at the rising CLK edge, where the bench's SAR switch is half off, and the calibration lands one code below the nearest (design review D16 and D17). Read 2 ns earlier, the third review found the pedestal after trim up to about 0.39 mV at the corners and 0.43 mV in the seeds. The earlier explanation of the residue by the DAC being disconnected during calibration was wrong.
+- Design review D20 to D23: transient device stress over whole slots, the OTA branch at two corner crossings, the SAR's let-go window in the timing table, and a reset in track.
+- A 16-MOS channel cell that holds every chan row and cuts the evaluation time of a whole-circuit iteration by about 15% stopped the pedestal bench at power-up (S_fb's latch flipping under a 20 ns step) and is not landed. It stays in the history of main (commit 4069bc4, merged and reverted).
 - The largest trim step passes 0.4 mV in 9 of the 10 mismatch seeds (make trim-mismatch). No locked row holds the step in mismatch.
-- The calibration runs with the SAR's DAC disconnected, where the pedestal at code 32 is about 0.17 mV lower than in operation, which leaves that much of the pedestal after trim.
 - The coupling of 0.43 fF from OUT onto X (target 0.1 fF).
 - The comparator bench resolves a threshold to one search step (0.078 mV, 0.039 mV in the swap average) against a run at reltol 1e-6, and its kick reads 0.013 to 0.016 mV high.
 - The model has no DNL term, and its records use the trim step and pre-trim pedestal of the CI of commit d0fb7a9.
 
+## Robustness
+
+The whole circuit stopped with "timestep too small" at the STROBE fall in 2 of 15 runs outside the benches (design review D18). The cause and its fix are in doc/failures.md: the STROBE fall, a 0.2 ns edge far from any breakpoint, met a 2.5 ns Newton step across the STROBE NAND, STROBE and the StrongARM's reset, and the kit's PSP model overflowed. The phase generator now drives STROBE with edges of 1.2 to 2.7 ns, as the comparator bench does, and carries estimated wiring on every inner node.
+
+`make robust` ran once on the circuit of commit 48efe1c (commit 1585c60, which differs only in documents): the pedestal bench with the frame bench's 16 static levels and with 16 levels drawn from a fixed seed, at the four corners and at ss, 1.14 V, 85 C with bcs passives, where the first stop was reproduced. All 10 runs finished without a stop, with a pedestal after trim of 0.155 to 0.202 mV, 19 calibration clocks and code 31 in every run. An earlier run of the same target with the 16-MOS channel cell stopped once (seeded levels, ss_cold, 1.83 us), which is why that cell is not landed. A study deck of the comparator with STROBE from the phase generator, at ss_hot and 150 input levels around the threshold, ran without a stop, where the earlier generator stopped one level in about 60.
+
+`make crossings BENCH=phase` ran the phase bench at the five corner crossings (ss 1.14 V 85 C bcs, ff 1.26 V 0 C wcs, ff 1.14 V 85 C, sf 1.14 V 0 C, fs 1.14 V 85 C) on the same circuit. Every phase row holds there. The closest are the hold end at 6.02 ns (ff 1.26 V 0 C wcs, limit 5 to 15 ns) and STROBE at 22.09 ns (same crossing, limit 20 to 50 ns).
+
+## Simulation cost
+
+The phase generator was redesigned to switch less. It has 35 MOS and 2 ramps where it had 48 MOS and 5, every edge but the sampling instant is timed by one ramp on CLK, and the STROBE ramp runs only during calibration. On the frame bench at tt this took the Newton iterations from 70 881 to 63 545 (before the STROBE driver and wiring of the robustness fix). The landed circuit keeps the 21-MOS channel cell.
+
+Each whole-circuit figure at tt and ss_hot, before (clean-clone CI of commit 818b2d6) and after (clean-clone CI of commit 48efe1c). Every row holds in both. The moves come from the new phase generator, whose PH2 now rises 7.5 to 11.6 ns after CLK falls and whose PH1E rises 15.7 to 25.0 ns after CLK rises, and from its slower STROBE edges.
+
+| figure | limit | corner | before | after |
+|---|---|---|---|---|
+| frame error (mV) | 1 max | tt | 0.08898 | 0.09026 |
+| | | ss_hot | 0.04154 | 0.04235 |
+| supply current (uA) | 100 max | tt | 50.22 | 50.01 |
+| | | ss_hot | 50.82 | 50.61 |
+| residual (mV) | 0.5 max | tt | 0.005191 | 0.005848 |
+| | | ss_hot | 0.004872 | 0.006909 |
+| pedestal after trim (mV) | 1 max | tt | 0.1938 | 0.1969 |
+| | | ss_hot | 0.1877 | 0.1889 |
+| pre-trim pedestal (mV) | reported | tt | 0.08281 | 0.08091 |
+| | | ss_hot | 0.07635 | 0.07559 |
+| calibration (clocks) | 32 max | tt, ss_hot | 19, 19 | 19, 19 |
+| THD (dBc) | -60 max | tt | -86.73 | -87.22 |
+| | | ss_hot | -90.55 | -90.59 |
+| trim step (mV) | 0.4 max | tt | 0.3950 | 0.3953 |
+| | | ss_hot | 0.3953 | 0.3954 |
+| calibration at -5 mV and +5 mV: pedestal after trim (mV) | 1 max | tt | 0.09358, 0.2865 | 0.09502, 0.2883 |
+
+The supply current before at ss_hot is from the CI of commit d0fb7a9 on the same circuit as 818b2d6 (the datasheet's tolerance table), because the row holds it at tt only.
+
 ## CI record
 
-`.ci/run` ran on a clean clone of commit 818b2d6 with an empty HOME (`env -i` with PATH and PDK_ROOT only) on an 8-core machine, under GNU time, which counts the CPU of every child it waits for. It exited 0. For its first 30 minutes one more simulation (the transmission-gate baseline, outside CI) shared the machine, so nine runs shared eight cores; the wall time, and through contention the CPU time, are somewhat higher than on an idle machine.
+`.ci/run` ran on a clean clone of commit 48efe1c with an empty HOME (`env -i` with PATH, PDK_ROOT and CI=true only) on an idle 8-core machine, with a copy of shared/ beside it, under GNU time, which counts the CPU of every child it waits for. It exited 0. pytest passed 177 tests. signoff/core.toml: SIGNOFF PASS. signoff/richold.toml: SIGNOFF OPEN, with spec 38 of 39 items passed in 1877 s; the open item is comparator_kick, on signoff/pending. Faults 3 of 3 in 305 s.
 
 | measure | this run | budget |
 |---|---|---|
-| wall time | 41 min 48 s | 30 min on 8 cores |
-| CPU, user plus system | 16 155.2 + 55.7 s = 270.2 CPU-minutes | 150 CPU-minutes |
+| wall time | 36 min 59 s | 30 min on 8 cores |
+| CPU, user plus system | 14 820.4 + 55.5 s = 247.9 CPU-minutes | 150 CPU-minutes |
 
-Both are over the budget, and a 2-core machine would not finish within the 120-minute CI limit. The failure notes give the cost analysis: a whole-circuit Newton iteration is 90% PSP evaluation, the 14 idle channel cells outside the core cost 53% of it and the phase generator's transitions 30% of the iterations, and no setting that kept every run converging cut the cost by more than 15%. This stays open. Against the CI of commit d0fb7a9 (228.1 CPU-minutes, 33 min 46 s on an idle machine), this commit adds the trim wiring fault (the trim bench at four corners, about 12 CPU-minutes), a trim bench about 10% longer, the OpenROAD flow (1.5 CPU-minutes), the comparator bench at three more corners and the known-answer tests.
+Both are over the budget. On a 2-core machine the run would take about the CPU time over 2, some 124 minutes, against the 120-minute CI limit; it was not run on 2 cores. Against the CI of commit 3d96d60 on an idle machine (250.3 CPU-minutes, 37.5 minutes, third design review) the cost is about the same. The landed circuit keeps the 21-MOS channel cell, and the new phase generator gave 9% fewer Newton iterations on the frame bench at tt before its robustness fix; how much of that the slower STROBE edges and the wiring took back was not measured bench by bench. doc/failures.md gives the cost analysis.
 
-pytest passed 172 tests. signoff/core.toml: SIGNOFF PASS (extraction, LVS, DRC, the core_settle row at four corners, and the planted layout fault caught by LVS). signoff/richold.toml: SIGNOFF OPEN, with spec 38 of 39 items passed in 2128 s; the open item is comparator_kick, on signoff/pending. Faults 3 of 3 in 346 s: the boost capacitor's bottom plate on VSS fails function_tt, trim bits 2 and 3 swapped in schematic and layout fail model, and the search decision that ignores SWAP fails logic_bench.
-
-Time of each run, with eight CI runs and one other sharing the machine (from the run folders' file times):
+CPU time of each bench in this run, the runs times the time of one run, from the run folders' file times. Every ngspice run has one thread and at most eight ran at once on eight cores, so the wall time of a run stands for its CPU time.
 
 | bench | runs | each | sum |
 |---|---|---|---|
-| pedestal | 4 corners, 10 seeds | 619 to 672 s | 150.1 min |
-| thd | 4 corners | 541 to 612 s | 38.9 min |
-| residual | 4 corners | 360 to 380 s | 24.8 min |
-| frame | 4 corners | 253 to 268 s | 17.5 min |
-| trim | 4 corners | 176 to 184 s | 12.1 min |
-| calibration | 2 at tt | 241 to 242 s | 8.1 min |
-| comparator | 4 corners, 30 seeds | 10 to 13 s | 6.3 min |
-| stability | 4 corners, 30 seeds | 5 to 8 s | 3.8 min |
-| flow | once | 90 s | 1.5 min |
-| phase, chan, ota, noise | 4 corners each | 1 to 16 s | 1.7 min |
+| pedestal | 4 corners, 10 seeds | 526 to 589 s | 128.6 min |
+| thd | 4 corners | 541 to 570 s | 36.7 min |
+| residual | 4 corners | 288 to 311 s | 20.0 min |
+| frame | 4 corners | 205 to 217 s | 14.2 min |
+| trim | 4 corners | 177 to 180 s | 11.9 min |
+| calibration | 2 at tt | 251 to 260 s | 8.5 min |
+| comparator | 4 corners, 30 seeds | 10 to 12 s | 6.1 min |
+| stability | 4 corners, 30 seeds | 6 to 11 s | 4.8 min |
+| faults | frame at tt (2 runs), trim at 4 corners, logic bench | 180 s, 303 s for the trim runs together | about 18 min |
+| flow | once | 107 s | 1.8 min |
+| phase, chan, ota, noise | 4 corners each | 1 to 13 s | 1.8 min |
 | logic | once | under 1 s | |
-
-The commits after 818b2d6 change the documents (README.md, doc/datasheet.md with its plots, the failure notes and the review table) and doc/plots.py, which `make test` does not run, and then two pieces of code that CI runs: the model records read their CSV through meas/sampling.py's row reader, and the model holds OUT from time 0, so the trim bench's model harness lost its warm-up slot. After these, pytest passed 172 tests, the logic bench gave 0 failures and 0 unknown outputs, `make calibration` gave the same tt figures, and `signoff sim` of the trim bench at tt gave the same model error (0.00163 mV). The whole CI was not run again after them.
