@@ -5,8 +5,8 @@
 * One ramp times every edge but the sampling instant. It falls through a
 * starved NMOS after CLK rises (hold end, then track start) and rises
 * through a milder PMOS after CLK falls (PH1 fall, then PH2 rise).
-* The capacitor centres the hold end in 5 to 15 ns, 5.9 ns at ff to
-* 13.0 ns at ss_hot.
+* The capacitor centres the hold end in 5 to 15 ns, 6.0 ns at ff_hot to
+* 13.4 ns at ss_hot.
 XMRN RAMP CLK VSS VSS sg13_lv_nmos w=0.15u l=4u
 XMRP RAMP CLK VDD VDD sg13_lv_pmos w=0.15u l=0.35u
 XCR RAMP VSS cap_cmim w=6.3u l=6.3u
@@ -55,7 +55,7 @@ XMEP PH1E SAMPB VDD VDD sg13_lv_pmos w=2u l=0.13u
 * CALEN breaks the ramp's pull-down, so D3 rests at VDD and never moves
 * outside calibration. CALEN follows PH2's rising edge, while CLK is low
 * and D3 is held high, so the first pulse after it rises is whole.
-* Starved delay into 214 fF sets the pulse width, 22.2 ns at ff, 1.26 V,
+* Starved delay into 214 fF sets the pulse width, 22.1 ns at ff, 1.26 V,
 * 0 C to 45.1 ns at ss_hot, centred in 20 to 50 ns.
 XMSN D3 CLK D3M VSS sg13_lv_nmos w=0.15u l=4u
 XMSC D3M CALEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
@@ -76,10 +76,7 @@ XMS3N STROBE SN VSS VSS sg13_lv_nmos w=0.15u l=0.8u ; fall 1.5 ns at tt into the
 XMS3P STROBE SN VDD VDD sg13_lv_pmos w=0.2u l=0.4u  ; rise 1.6 ns at tt
 
 * WIRE ESTIMATES
-* Each inner node carries its wiring, about 1 fF for a stack node and 2 fF
-* for a gate output. Without them the STROBE NAND's output and stack had
-* only 1 to 3 fF of junctions and gates, and a Newton step taken across
-* the STROBE fall threw STROBE and the comparator latch far past the rails.
+* about 1 fF on a stack node and 2 fF on a gate output
 XWTR TRACK VSS cap_cmim w=1.15u l=1.15u   ; 2 fF, to XM1A and the PH1E NAND
 XWHB HOLDB VSS cap_cmim w=1.15u l=1.15u   ; 2 fF, to the PH2 NOR
 XWHO HOLD VSS cap_cmim w=1.15u l=1.15u    ; 2 fF
