@@ -53,8 +53,11 @@ def check_static(channel, vin, holds, tolerance=1e-6):
             raise MeasurementError(f"channel {name} moves by {1e3 * np.ptp(mine):.3g} mV, its level is static")
 
 
-def pedestal_figures(table, expected):
+def pedestal_figures(table, expected, check=None):
+    """Worst held error, pre-trim pedestal, calibration clocks and code; check(channel, vin) vets the holds first."""
     edges, channel, out, vin = held_samples(table)
+    if check is not None:
+        check(channel, vin)
     if len(edges) < expected:
         raise MeasurementError(f"{len(edges)} valid samples, the bench needs {expected}")
     time, clk = table["time"], table["v(clk)"]
@@ -79,16 +82,12 @@ def pedestal_figures(table, expected):
 
 def scan_figures(table, expected, levels):
     """Pedestal figures of a bench that holds every channel at every level."""
-    edges, channel, out, vin = held_samples(table)
-    check_levels(channel, vin, levels)
-    return pedestal_figures(table, expected)
+    return pedestal_figures(table, expected, lambda channel, vin: check_levels(channel, vin, levels))
 
 
 def static_figures(table, expected):
     """Pedestal figures of a bench whose channels each stay at one level."""
-    edges, channel, out, vin = held_samples(table)
-    check_static(channel, vin, expected // 16)
-    return pedestal_figures(table, expected)
+    return pedestal_figures(table, expected, lambda channel, vin: check_static(channel, vin, expected // 16))
 
 
 def main():
