@@ -104,19 +104,33 @@ trim-mismatch: rtl layout build/trim_mismatch.toml
 	signoff sim build/trim_mismatch.toml trim --corner tt -j 1 --out build/trim_mismatch \
 	  > build/trim_mismatch.txt; status=$$?; cat build/trim_mismatch.txt; exit $$status
 
+# CORNER CROSSINGS
+# benches/crossings.toml appended to the configuration; make crossings runs
+# a block bench once at each, for example make crossings BENCH=phase, and is
+# not a CI bench.
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml | paste -sd, -)
+
+build/crossings.toml: $(CONFIG) benches/crossings.toml
+	@mkdir -p build
+	{ cat $(CONFIG); echo; cat benches/crossings.toml; } > $@
+
+crossings: rtl layout build/crossings.toml
+	@test -n "$(BENCH)" || { echo "name a block bench: make crossings BENCH=phase" >&2; exit 1; }
+	signoff sim build/crossings.toml $(BENCH) --samples 0 --corner $(CROSSINGS) --out build/crossings/$(BENCH)
+
 # ROBUSTNESS
 # The pedestal bench with two more sets of static input levels (the frame
-# bench's and a seeded draw) at every corner, and with the frame bench's
-# levels at ss_hot with bcs passives, where the whole circuit once stopped.
-# Every run goes on after a stopped one, and the target fails at the end.
+# bench's and a seeded draw) at every corner and at ss_hot with bcs passives,
+# where the whole circuit once stopped. Every run goes on after a stopped
+# one, and the target fails at the end.
 ROBUST_CORNERS := tt,ss_cold,ss_hot,ff_hot,ss_hot_bcs
 
 build/robust/pedestal_%.sp: benches/pedestal.sp benches/frame.sp benches/pedestal_static.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) benches/pedestal_static.py $* --out $@
 
-build/robust.toml: $(CONFIG) benches/crossings.toml build/robust/pedestal_frame.sp build/robust/pedestal_random.sp
-	{ cat $(CONFIG); sed -n '/name = "ss_hot_bcs"/,/^$$/p' benches/crossings.toml | sed '1i [[corner]]'; \
+build/robust.toml: build/crossings.toml build/robust/pedestal_frame.sp build/robust/pedestal_random.sp
+	{ cat build/crossings.toml; \
 	  for levels in frame random; do \
 	    printf '\n[[bench]]\nname = "pedestal_%s"\ndeck = "build/robust/pedestal_%s.sp"\n' $$levels $$levels; \
 	    printf 'post = "python3 -m meas.pedestal --expect 48 --static"\nminutes = 90\n'; \
@@ -125,18 +139,6 @@ build/robust.toml: $(CONFIG) benches/crossings.toml build/robust/pedestal_frame.
 robust: rtl layout build/robust.toml
 	signoff sim build/robust.toml pedestal_frame pedestal_random --corner $(ROBUST_CORNERS) \
 	  --out build/robust/runs > build/robust/results.txt 2>&1; status=$$?; cat build/robust/results.txt; exit $$status
-
-# CORNER CROSSINGS
-# A block bench once at the crossings of benches/crossings.toml, for
-# example make crossings BENCH=phase; not a CI bench.
-build/crossings.toml: $(CONFIG) benches/crossings.toml
-	@mkdir -p build
-	{ cat $(CONFIG); echo; cat benches/crossings.toml; } > $@
-
-crossings: rtl layout build/crossings.toml
-	@test -n "$(BENCH)" || { echo "name a block bench: make crossings BENCH=phase" >&2; exit 1; }
-	signoff sim build/crossings.toml $(BENCH) --samples 0 \
-	  --corner ss_hot_bcs,ff_cold_wcs,ff_low_hot,sf_low_cold,fs_low_hot --out build/crossings/$(BENCH)
 
 # TRANSMISSION-GATE BASELINE
 # The whole circuit with its 16 signal channels as transmission gates
