@@ -73,15 +73,15 @@ signoff/pending lists what is open, and CI prints it: the comparator's kick of 1
 
 The whole circuit stopped with "timestep too small" at the STROBE fall in 2 of 15 runs outside the benches (design review D18). The cause and its fix are in doc/failures.md: the STROBE fall, a 0.2 ns edge far from any breakpoint, met a 2.5 ns Newton step across the STROBE NAND, STROBE and the StrongARM's reset, and the kit's PSP model overflowed. The phase generator now drives STROBE with edges of 1.2 to 2.7 ns, as the comparator bench does, and carries estimated wiring on every inner node.
 
-`make robust` ran once on the circuit of commit 48efe1c (commit 1585c60, which differs only in documents): the pedestal bench with the frame bench's 16 static levels and with 16 levels drawn from a fixed seed, at the four corners and at ss, 1.14 V, 85 C with bcs passives, where the first stop was reproduced. All 10 runs finished without a stop, with a pedestal after trim of 0.155 to 0.202 mV, 19 calibration clocks and code 31 in every run. An earlier run of the same target with the 16-MOS channel cell stopped once (seeded levels, ss_cold, 1.83 us), which is why that cell is not landed. A study deck of the comparator with STROBE from the phase generator, at ss_hot and 150 input levels around the threshold, ran without a stop, where the earlier generator stopped one level in about 60.
+`make robust` ran once on the circuit of commit 48efe1c (commit 1585c60, which differs only in documents), the whole circuit with the extracted core and every other block as its schematic: the pedestal bench with the frame bench's 16 static levels and with 16 levels drawn from a fixed seed, at the four corners and at ss, 1.14 V, 85 C with bcs passives, where the first stop was reproduced. All 10 runs finished without a stop, with a pedestal after trim of 0.155 to 0.202 mV, 19 calibration clocks and code 31 in every run. An earlier run of the same target with the 16-MOS channel cell stopped once (seeded levels, ss_cold, 1.83 us), which is why that cell is not landed. A study deck of the comparator with STROBE from the phase generator, at ss_hot and 150 input levels around the threshold, ran without a stop, where the earlier generator stopped one level in about 60.
 
-`make crossings BENCH=phase` ran the phase bench at the five corner crossings (ss 1.14 V 85 C bcs, ff 1.26 V 0 C wcs, ff 1.14 V 85 C, sf 1.14 V 0 C, fs 1.14 V 85 C) on the same circuit. Every phase row holds there. The closest are the hold end at 6.02 ns (ff 1.26 V 0 C wcs, limit 5 to 15 ns) and STROBE at 22.09 ns (same crossing, limit 20 to 50 ns).
+`make crossings BENCH=phase` ran the phase bench (the generator's schematic, as landed in commit 48efe1c) at the five corner crossings (ss 1.14 V 85 C bcs, ff 1.26 V 0 C wcs, ff 1.14 V 85 C, sf 1.14 V 0 C, fs 1.14 V 85 C) on the same circuit. Every phase row holds there. The closest are the hold end at 6.02 ns (ff 1.26 V 0 C wcs, limit 5 to 15 ns) and STROBE at 22.09 ns (same crossing, limit 20 to 50 ns).
 
 ## Simulation cost
 
-The phase generator was redesigned to switch less. It has 35 MOS and 2 ramps where it had 48 MOS and 5, every edge but the sampling instant is timed by one ramp on CLK, and the STROBE ramp runs only during calibration. On the frame bench at tt this took the Newton iterations from 70 881 to 63 545 (before the STROBE driver and wiring of the robustness fix). The landed circuit keeps the 21-MOS channel cell.
+The phase generator was redesigned to switch less. It has 35 MOS and 2 ramps where it had 48 MOS and 5, every edge but the sampling instant is timed by one ramp on CLK, and the STROBE ramp runs only during calibration. On the frame bench at tt (whole circuit, extracted core, outside CI) this took the Newton iterations from 70 881 on the circuit of commit 3d96d60 to 63 545 on commit 28e2f0e, which has the new generator with its wiring but not yet the weak STROBE driver of the robustness fix. The landed circuit keeps the 21-MOS channel cell.
 
-Each whole-circuit figure at tt and ss_hot, before (clean-clone CI of commit 818b2d6) and after (clean-clone CI of commit 48efe1c). Every row holds in both. The moves come from the new phase generator, whose PH2 now rises 7.5 to 11.6 ns after CLK falls and whose PH1E rises 15.7 to 25.0 ns after CLK rises, and from its slower STROBE edges.
+Each whole-circuit figure at tt and ss_hot, before (clean-clone CI of commit 818b2d6) and after (clean-clone CI of commit 48efe1c), every one from a bench that holds the extracted core with the other blocks as schematics (THD on its lighter fixture). Every row holds in both. The moves come from the new phase generator, whose PH2 now rises 7.5 to 11.6 ns after CLK falls and whose PH1E rises 15.7 to 25.0 ns after CLK rises, and from its slower STROBE edges.
 
 | figure | limit | corner | before | after |
 |---|---|---|---|---|

@@ -46,7 +46,7 @@ Any change of channel puts the new channel on PRE for one slot before it is sele
 
 ## Timing
 
-Each slot is one period of CLK (1562.5 ns), hold in the low half and track in the high half. The phase generator derives every switch phase from CLK. PH1E falls straight from CLK, and every other phase edge is timed by one ramp that CLK charges and discharges. The STROBE ramp runs only while the comparator is enabled, and STROBE's edges take 1.2 to 2.7 ns, as in the comparator bench.
+Each slot is one period of CLK (1562.5 ns), hold in the low half and track in the high half. The phase generator derives every switch phase from CLK. PH1E falls straight from CLK, and every other phase edge is timed by one ramp that CLK charges and discharges. The STROBE ramp runs only while the comparator is enabled, and STROBE's edges take 1.2 to 2.7 ns, as in the comparator bench (10 to 90%, the phase bench's schematic at the four corners with the generator of commit 48efe1c, run outside CI).
 
 | event | follows | at the four corners (phase bench) | limit |
 |---|---|---|---|

@@ -49,7 +49,7 @@ Each note gives what failed, the cause and the fix, in the order met.
 - The frame bench stopped with "unknown subckt richold_chan_wired".
   Cause: signoff supplies a listed cell's own subcircuit only, so the wrapper in the same file never reached decks that instantiate it.
   Fix: the wrapper is listed as a cell of its own with the channel cell's file, and the trim bench names it.
-- A leaner cell of 16 MOS (commit 4069bc4, merged and reverted on main) held every chan row at the four corners and the drawn core's sign-off, and cut the load time of a whole-circuit iteration by about 15% (frame bench at tt, 3.70 against 4.34 ms) with 2.5% more iterations. PH reaches it through one NMOS gated by SEL into a small latch (ON and OFF), so an idle cell follows nothing, and a weak PMOS holds an idle bottom plate on PASS. In make robust it stopped the pedestal bench with the seeded levels at ss_cold at 1.83 us, during the supply ramp.
+- A leaner cell of 16 MOS (commit 4069bc4, merged and reverted on main) held every chan row at the four corners and the drawn core's sign-off, and cut the load time of a whole-circuit iteration by about 15% with 2.5% more iterations (frame bench at tt, 3.70 against 4.34 ms, measured side by side on its intermediate commit 0ee68c9 against the circuit of commit 3d96d60). PH reaches it through one NMOS gated by SEL into a small latch (ON and OFF), so an idle cell follows nothing, and a weak PMOS holds an idle bottom plate on PASS. In make robust it stopped the pedestal bench with the seeded levels at ss_cold at 1.83 us, during the supply ramp.
   Cause: S_fb, whose SEL and PRE are tied to VDD, turns on while the supply ramps, because PH2 is high in the first hold. Its latch flipped (OFF falling from 0.93 to 0.73 V over the last accepted points) under a 20 ns step, and a floating-point trap put the overflow in its XMREL. The old cell has no latch there.
   Not landed. The cell needs a turn-on that does not regenerate with the supply, or S_fb a cell of its own, before it can replace the old one.
 
@@ -175,6 +175,9 @@ Each note gives what failed, the cause and the fix, in the order met.
 - The phase generator with one hold ramp and a STROBE ramp that rests outside calibration took the frame bench at tt from 70 881 to 64 372 Newton iterations (-9%), with 15 201 accepted and 3 516 rejected points against 16 262 and 3 885. Ideal phase sources with the new generator's edge times took 52 196 iterations and 1 978 rejected points (-26%), so the generator recovers only about a third of what ideal sources give.
   Cause: the new generator makes five edges on PH1, PH1E and PH2 a slot instead of six, and the phase order leaves no fewer (three after CLK falls, two after it rises). Most of the remaining difference is in rejected points. Our reading is that a transistor edge, unlike a source's, arrives with no breakpoint ahead of it, so the step that meets it and the channel cells' response is rejected until it shrinks. The ramps themselves are smooth and take few points.
   Not fixed. Softer edges on the large loads were not tried, because PH1, PH1E and PH2 keep their drive strength.
+- The clean-clone CI of commit 48efe1c took 247.9 CPU-minutes and 37 minutes on 8 cores, against 150 and 30 (the third review's run of commit 3d96d60: 250.3 and 37.5).
+  Cause: the landed circuit keeps the 21-MOS channel cell, whose idle cells carry most of each iteration's evaluation, and the new phase generator's 9% fewer iterations on the frame bench were measured before the weak STROBE driver and were not measured again. The pedestal bench (14 runs) takes 128.6 of the CPU-minutes.
+  Not fixed. The leaner channel cell above is the next lever once its power-up holds in make robust.
 
 ## Comparator (richold_comp)
 
