@@ -131,3 +131,5 @@ CPU time of each bench in this run, the runs times the time of one run, from the
 | flow | once | 107 s | 1.8 min |
 | phase, chan, ota, noise | 4 corners each | 1 to 13 s | 1.8 min |
 | logic | once | under 1 s | |
+
+The commits after 48efe1c change the documents, the phase generator's comments (no device), the order inside the pedestal measurement (its level checks now run inside pedestal_figures, which reads the held samples once; on this run's pedestal output at tt it prints the same figures) and the Makefile's robust and crossings targets (make -n and signoff validate checked). After them pytest passed 177 tests and `signoff lock` passed. The whole CI was not run again.
