@@ -4,11 +4,11 @@ richold is a 16-to-1 bootstrapped sampling multiplexer and track-and-hold for th
 
 ## Main figures
 
-The worst value of each main row over the four corners (tt, ss_cold, ss_hot, ff_hot) and the mismatch runs, from the clean-clone CI of commit 48efe1c (doc/datasheet.md gives every row at every corner). The held figures read OUT at the rising CLK edge, where the bench's SAR switch is already half off (design review D16, open).
+The worst value of each main row over the four corners (tt, ss_cold, ss_hot, ff_hot) and the mismatch runs, from the clean-clone CI of commit 48efe1c, except the pedestal after trim, whose row names its run (doc/datasheet.md gives every row at every corner). The other held figures read OUT at the rising CLK edge, where the bench's SAR switch is already half off (design review D16, open).
 
 | figure | limit | worst | from |
 |---|---|---|---|
-| pedestal after trim, every channel at 0.3, 0.55 and 0.8 V | 1 mV | 0.202 mV (corners), 0.354 mV (10 seeds) | whole circuit, extracted core |
+| pedestal after trim, every channel at 0.3, 0.55 and 0.8 V | 1 mV | 0.389 mV (corners), 0.428 mV (10 seeds), read 2 ns before the CLK crossing, while the SAR's switch is still fully on (third design review, D16: the pedestal bench in the CI of commit 3d96d60, whose phase generator came before the present one) | whole circuit, extracted core |
 | residual of the previous channel after a 0.5 V step | 0.5 mV | 0.0103 mV | whole circuit, extracted core |
 | held-output error over a 16-channel frame | 1 mV | 0.128 mV | whole circuit, extracted core |
 | calibration time | 32 clocks | 19 clocks | whole circuit and logic |
@@ -61,7 +61,7 @@ The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Ver
 
 signoff/pending lists what is open, and CI prints it: the comparator's kick of 1.030 mV at ff_hot against the project's 1 mV row. More findings are open and listed here, each with its numbers in doc/failures.md or the third design review:
 - The CI budget (below): 247.9 CPU-minutes and 37 minutes against 150 and 30 (design review D19).
-- The held figures are read at the rising CLK edge, where the bench's SAR switch is half off, and the calibration lands one code below the nearest (design review D16 and D17). Read 2 ns earlier, the third review found the pedestal after trim up to about 0.39 mV at the corners and 0.43 mV in the seeds. The earlier explanation of the residue by the DAC being disconnected during calibration was wrong.
+- The held figures are read at the rising CLK edge, where the bench's SAR switch is half off, and the calibration lands one code below the nearest (design review D16 and D17); the main figures give the pedestal after trim as read before the SAR lets go. The earlier explanation of the residue by the DAC being disconnected during calibration was wrong.
 - Design review D20 to D23: transient device stress over whole slots, the OTA branch at two corner crossings, the SAR's let-go window in the timing table, and a reset in track.
 - A 16-MOS channel cell that holds every chan row and cuts the evaluation time of a whole-circuit iteration by about 15% stopped the pedestal bench at power-up (S_fb's latch flipping under a 20 ns step) and is not landed. It stays in the history of main (commit 4069bc4, merged and reverted).
 - The largest trim step passes 0.4 mV in 9 of the 10 mismatch seeds (make trim-mismatch). No locked row holds the step in mismatch.
@@ -73,7 +73,7 @@ signoff/pending lists what is open, and CI prints it: the comparator's kick of 1
 
 The whole circuit stopped with "timestep too small" at the STROBE fall in 2 of 15 runs outside the benches (design review D18). The cause and its fix are in doc/failures.md: the STROBE fall, a 0.2 ns edge far from any breakpoint, met a 2.5 ns Newton step across the STROBE NAND, STROBE and the StrongARM's reset, and the kit's PSP model overflowed. The phase generator now drives STROBE with edges of 1.2 to 2.7 ns, as the comparator bench does, and carries estimated wiring on every inner node.
 
-`make robust` ran once on the circuit of commit 48efe1c (commit 1585c60, which differs only in documents), the whole circuit with the extracted core and every other block as its schematic: the pedestal bench with the frame bench's 16 static levels and with 16 levels drawn from a fixed seed, at the four corners and at ss, 1.14 V, 85 C with bcs passives, where the first stop was reproduced. All 10 runs finished without a stop, with a pedestal after trim of 0.155 to 0.202 mV, 19 calibration clocks and code 31 in every run. An earlier run of the same target with the 16-MOS channel cell stopped once (seeded levels, ss_cold, 1.83 us), which is why that cell is not landed. A study deck of the comparator with STROBE from the phase generator, at ss_hot and 150 input levels around the threshold, ran without a stop, where the earlier generator stopped one level in about 60.
+`make robust` ran once on the circuit of commit 48efe1c (commit 1585c60, which differs only in documents), the whole circuit with the extracted core and every other block as its schematic: the pedestal bench with the frame bench's 16 static levels and with 16 levels drawn from a fixed seed, at the four corners and at ss, 1.14 V, 85 C with bcs passives, where the first stop was reproduced. All 10 runs finished without a stop, with a pedestal after trim of 0.155 to 0.202 mV read at the CLK crossing, 19 calibration clocks and code 31 in every run. An earlier run of the same target with the 16-MOS channel cell stopped once (seeded levels, ss_cold, 1.83 us), which is why that cell is not landed. A study deck of the comparator with STROBE from the phase generator, at ss_hot and 150 input levels around the threshold, ran without a stop, where the earlier generator stopped one level in about 60.
 
 `make crossings BENCH=phase` ran the phase bench (the generator's schematic, as landed in commit 48efe1c) at the five corner crossings (ss 1.14 V 85 C bcs, ff 1.26 V 0 C wcs, ff 1.14 V 85 C, sf 1.14 V 0 C, fs 1.14 V 85 C) on the same circuit. Every phase row holds there. The closest are the hold end at 6.02 ns (ff 1.26 V 0 C wcs, limit 5 to 15 ns) and STROBE at 22.09 ns (same crossing, limit 20 to 50 ns).
 
@@ -81,7 +81,7 @@ The whole circuit stopped with "timestep too small" at the STROBE fall in 2 of 1
 
 The phase generator was redesigned to switch less. It has 35 MOS and 2 ramps where it had 48 MOS and 5, every edge but the sampling instant is timed by one ramp on CLK, and the STROBE ramp runs only during calibration. On the frame bench at tt (whole circuit, extracted core, outside CI) this took the Newton iterations from 70 881 on the circuit of commit 3d96d60 to 63 545 on commit 28e2f0e, which has the new generator with its wiring but not yet the weak STROBE driver of the robustness fix. The landed circuit keeps the 21-MOS channel cell.
 
-Each whole-circuit figure at tt and ss_hot, before (clean-clone CI of commit 818b2d6) and after (clean-clone CI of commit 48efe1c), every one from a bench that holds the extracted core with the other blocks as schematics (THD on its lighter fixture). Every row holds in both. The moves come from the new phase generator, whose PH2 now rises 7.5 to 11.6 ns after CLK falls and whose PH1E rises 15.7 to 25.0 ns after CLK rises, and from its slower STROBE edges.
+Each whole-circuit figure at tt and ss_hot, before (clean-clone CI of commit 818b2d6) and after (clean-clone CI of commit 48efe1c), every one from a bench that holds the extracted core with the other blocks as schematics (THD on its lighter fixture), with every held figure read at the CLK crossing as in the CI. Every row holds in both. The moves come from the new phase generator, whose PH2 now rises 7.5 to 11.6 ns after CLK falls and whose PH1E rises 15.7 to 25.0 ns after CLK rises, and from its slower STROBE edges.
 
 | figure | limit | corner | before | after |
 |---|---|---|---|---|
