@@ -60,7 +60,7 @@ The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Ver
 ## Not done yet
 
 signoff/pending lists what is open, and CI prints it: the comparator's kick of 1.030 mV at ff_hot against the project's 1 mV row. More findings are open and listed here, each with its numbers in doc/failures.md or the third design review:
-- The CI budget (below): 247.9 CPU-minutes and 37 minutes against 150 and 30 (design review D19).
+- The CI budget (below): 247.9 CPU-minutes and 37 minutes against 150 and 30 (design review D19), and 446.7 CPU-minutes and 66 minutes in the later CI run of the same netlists.
 - The held figures are read at the rising CLK edge, where the bench's SAR switch is half off, and the calibration lands one code below the nearest (design review D16 and D17); the main figures give the pedestal after trim as read before the SAR lets go. The earlier explanation of the residue by the DAC being disconnected during calibration was wrong.
 - Design review D20 to D23: transient device stress over whole slots, the OTA branch at two corner crossings, the SAR's let-go window in the timing table, and a reset in track.
 - A 16-MOS channel cell that holds every chan row and cuts the evaluation time of a whole-circuit iteration by about 15% stopped the pedestal bench at power-up (S_fb's latch flipping under a 20 ns step) and is not landed. It stays in the history of main (commit 4069bc4, merged and reverted).
@@ -132,4 +132,6 @@ CPU time of each bench in this run, the runs times the time of one run, from the
 | phase, chan, ota, noise | 4 corners each | 1 to 13 s | 1.8 min |
 | logic | once | under 1 s | |
 
-The commits after 48efe1c change the documents, the phase generator's comments (no device), the order inside the pedestal measurement (its level checks now run inside pedestal_figures, which reads the held samples once; on this run's pedestal output at tt it prints the same figures) and the Makefile's robust and crossings targets (make -n and signoff validate checked). After them pytest passed 177 tests and `signoff lock` passed. The whole CI was not run again.
+The commits after 48efe1c change the documents, the phase generator's comments (no device), the order inside the pedestal measurement (its level checks now run inside pedestal_figures, which reads the held samples once; on this run's pedestal output at tt it prints the same figures) and the Makefile's robust and crossings targets (make -n and signoff validate checked). After them pytest passed 177 tests and `signoff lock` passed.
+
+`.ci/run` ran again, the same way, on a clean clone of commit 50876c0, whose changes after 48efe1c are the ones above and documents, so every simulated netlist differs from 48efe1c's in comments only. It exited 0 with the same verdicts (core SIGNOFF PASS; richold SIGNOFF OPEN, spec 38 of 39 with comparator_kick open, faults 3 of 3), pytest passed 177 tests, and doc/results_table.py on its output prints the datasheet's results table unchanged. It took 1 h 6 min 10 s of wall time and 26 697.2 + 106.8 s = 446.7 CPU-minutes, spec 3383 s and faults 514 s. One run took 948 to 1188 s on the pedestal bench, 881 to 941 s on the THD bench and 375 to 388 s on the frame bench (run folders' file times), against 526 to 589, 541 to 570 and 205 to 217 s in the CI of 48efe1c. The same netlists with the same figures took longer in every run, and no other job of this project ran beside it, which points to the machine's speed during this run rather than the design; the budget is missed either way.
