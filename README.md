@@ -60,7 +60,7 @@ The tools are ngspice 45 with its d_cosim library for Icarus (ivlng), Icarus Ver
 ## Not done yet
 
 signoff/pending lists what is open, and CI prints it: the comparator's kick of 1.030 mV at ff_hot against the project's 1 mV row. More findings are open and listed here, each with its numbers in doc/failures.md or the third design review:
-- The CI budget (below): 247.9 CPU-minutes and 37 minutes against 150 and 30 (design review D19), and 446.7 CPU-minutes and 66 minutes in the later CI run of the same netlists.
+- The CI budget (below): 247.9 CPU-minutes and 37 minutes against 150 and 30 (design review D19), and 446.7 CPU-minutes and 66 minutes in the clean-clone CI of commit 50876c0, on the same netlists.
 - The held figures are read at the rising CLK edge, where the bench's SAR switch is half off, and the calibration lands one code below the nearest (design review D16 and D17); the main figures give the pedestal after trim as read before the SAR lets go. The earlier explanation of the residue by the DAC being disconnected during calibration was wrong.
 - Design review D20 to D23: transient device stress over whole slots, the OTA branch at two corner crossings, the SAR's let-go window in the timing table, and a reset in track.
 - A 16-MOS channel cell that holds every chan row and cuts the evaluation time of a whole-circuit iteration by about 15% stopped the pedestal bench at power-up (S_fb's latch flipping under a 20 ns step) and is not landed. It stays in the history of main (commit 4069bc4, merged and reverted).
