@@ -120,7 +120,7 @@ Notes on the table:
 - The pre-trim pedestal is small (about 0.08 mV) because S_az's charge is the same for every channel and the autozero cancels the OTA's offset, so the calibration lands on code 31 (the four corners and four seeds) or 32 (six seeds). The calibration bench adds a known 5 mV of either sign at X through a 14.2 fF capacitor from a step source (the circuit itself is unchanged), and the search then lands on code 44 at -5 mV and code 18 at +5 mV, each the code that the search's rule aims at or one below it, and the pedestal after trim stays under 0.29 mV.
 - The pedestal after trim at the CLK crossing is -0.06 to -0.16 mV at code 31 and +0.23 to +0.27 mV at code 32 (mean over the 48 samples of each run). The search lands one code below the nearest (third design review, D17). D16 and D17 are open, so this table still holds the reading at the crossing. The earlier explanation of the residue by the DAC being disconnected during calibration was wrong: a closed hold loop's DC level does not depend on that load.
 - The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The row holds the estimate at OUT (`estimate_uv`). The noise bench prints the estimate on the SAR's DAC plate beside it (`dac_estimate_uv`, with the DAC switch's kT/C): 73.6 to 102.8 uVrms over the four corners, at most the OUT figure at each.
-- The comparator bench loads OUT with 0.66 pF, its load in calibration when the strobe fires (S_fb closed onto bus A and Ch, the DAC off), from an AC run of the stability bench's hold loop without its OTA at tt. The kick at ff_hot, 1.017 mV, misses the project's 1 mV row and stays on signoff/pending. The kick lands while no sampling switch is closed, and its effect on the decision is in the swap-averaged threshold, which stays within 0.06 mV.
+- The comparator bench loads OUT with 0.66 pF, its load in calibration when the strobe fires (S_fb closed onto bus A and Ch, the DAC off), from an AC run of the stability bench's hold loop without its OTA at tt. The kick at ff_hot, 1.030 mV, misses the project's 1 mV row and stays on signoff/pending. The kick lands while no sampling switch is closed, and its effect on the decision is in the swap-averaged threshold, which stays within 0.06 mV.
 - The comparator bench's operating point converges directly at every corner and seed, from nodesets on the bias, the OTA, the preamplifier, SA_TAIL and the SR latch.
 - The phase margin row is the lower of track and hold, each with the comparator idle and enabled. The stability bench prints the gain margin beside it (no row holds it), interpolated where the phase margin falls through zero: at least 19.56 dB over the four corners and the 30 seeds, with unity gain at 4.75 to 11.8 MHz. The OTA rows hold its gain with OUT at 0.3 and 0.8 V, loaded as in hold.
 
